@@ -1,0 +1,82 @@
+# ------------------------------------------------------------
+# Makefile  netlists, sequencer, benches and sign-off
+# ------------------------------------------------------------
+
+PDK        ?= sky130A
+CONFIG     := signoff/puffin.toml
+CELLS      := tia_ota tia_fb idac tmirror cds_sc fc_ota bias
+NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+PYTHON     ?= python3
+SIGNOFF    ?= signoff
+
+# xschem wants a writable ~/.xschem, so give it one inside build/
+XSCHEM_HOME := $(CURDIR)/build/home
+XSCHEM      := HOME=$(XSCHEM_HOME) xschem --rcfile design/xschemrc -n -s -q -x \
+               --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all kit netlists rtl typ corners mc tester test unit clean
+
+all: netlists rtl
+
+# ------------------------------------------------------------
+# kit check
+# ------------------------------------------------------------
+kit:
+	@if [ -z "$(PDK_ROOT)" ]; then \
+	  echo "error: PDK_ROOT is not set; point it at the folder that holds $(PDK)" >&2; exit 2; fi
+	@if [ ! -f "$(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice" ]; then \
+	  echo "error: kit $(PDK) not found under $(PDK_ROOT) (no libs.tech/combined/sky130.lib.spice)" >&2; exit 2; fi
+
+# ------------------------------------------------------------
+# netlists of the leaf cells
+# ------------------------------------------------------------
+netlists: kit $(NETLISTS)
+
+build/xschem/%.spice: design/%.sch design/%.sym design/xschemrc | kit
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o build/xschem $<
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------
+# sequencer for d_cosim
+# ------------------------------------------------------------
+rtl: build/seq.vvp
+
+build/seq.vvp: rtl/seq.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------
+# runs
+# ------------------------------------------------------------
+typ: netlists rtl
+	$(SIGNOFF) sim $(CONFIG) cycle --corner tt --samples 0
+
+corners: netlists rtl
+	$(SIGNOFF) sim $(CONFIG) cycle --samples 0
+
+mc: netlists rtl
+	$(SIGNOFF) sim $(CONFIG) cycle --corner tt
+
+tester: netlists rtl
+	$(SIGNOFF) sim $(CONFIG) tester
+
+# ------------------------------------------------------------
+# tests: sign-off of every configuration, then the project's own
+# ------------------------------------------------------------
+test: netlists rtl
+	@status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	exit $$status
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,59 @@
+puffin-tia power: average supply current over one cycle
+* ------------------------------------------------------------
+* power.sp  photodiode dark, code 0, two cycles
+* ------------------------------------------------------------
+.include design/puffin_ana.spice
+.include bench/tb.inc
+
+vdd vdd 0 {vdd}
+
+xdut pda pdk irefp outr_p outr_n outi_p outi_n
++ pd_n ref rng1 rng0 code3 code2 code1 code0
++ r_led r_dark r_sub i_led i_dark i_sub
++ test_en tinj tcode3 tcode2 tcode1 tcode0 vdd 0 puffin_ana
+
+xpd   pda pdk photodiode
+xref  iref reference
+viref iref irefp dc 0
+xconr outr_p outr_n 0 converter
+xconi outi_p outi_n 0 converter
+
+* ------------------------------------------------------------
+* host timing, red phase first at 10 us
+* ------------------------------------------------------------
+xpdn  pd_n   strobe delay=10u  width=60u period=250u
+xrefs ref    strobe delay=10u  width=5u  period=500u
+xrled r_led  strobe delay=30u  width=20u period=1m
+xrdrk r_dark strobe delay=280u width=20u period=1m
+xrsub r_sub  strobe delay=302u width=18u period=1m
+xiled i_led  strobe delay=530u width=20u period=1m
+xidrk i_dark strobe delay=780u width=20u period=1m
+xisub i_sub  strobe delay=802u width=18u period=1m
+
+xc3 code3 level high=0
+xc2 code2 level high=0
+xc1 code1 level high=0
+xc0 code0 level high=0
+xg1 rng1  level high=0
+xg0 rng0  level high=0
+xte test_en level high=0
+xti tinj  level high=0
+xt3 tcode3 level high=0
+xt2 tcode2 level high=0
+xt1 tcode1 level high=0
+xt0 tcode0 level high=0
+
+.control
+save i(vdd) i(viref)
+tran 0.2u 2.01m 0 1u
+meas tran ivdd avg i(vdd) from=1.01m to=2.01m
+meas tran iiref avg i(viref) from=1.01m to=2.01m
+meas tran iawake avg i(vdd) from=1.02m to=1.07m
+if (ivdd < 0) & (iiref > 0)
+  let iavg = (iiref - ivdd) * 1e6
+  let awake = -iawake * 1e6
+  echo "iavg_ua = $&iavg"
+  echo "awake_ua = $&awake"
+end
+.endc
+.end

@@ -1,0 +1,24 @@
+* ------------------------------------------------------------
+* tia_core.spice  transimpedance stage, feedback array and DAC
+* ------------------------------------------------------------
+* oa and fb stay separate pins so that a probe can open the
+* differential and the common-mode loop together.
+
+.subckt tia_core pda pdk oa_p oa_n fb_p fb_n iref ref pd_n rdy run vcm ib
++ rng1 rng0 code3 code2 code1 code0 test_en tcode3 tcode2 tcode1 tcode0
++ tn tnc tp tpc vdd vss
+
+xota pda pdk oa_p oa_n fb_p fb_n vcm ib pd_n vdd vss tia_ota
+
+xfb  pda pdk fb_p fb_n rng1 rng0 ref rdy run vcm vdd vss tia_fb
+
+xdac pda pdk iref ref pd_n test_en code3 code2 code1 code0
++    tcode3 tcode2 tcode1 tcode0 tn tnc tp tpc vdd vss idac
+
+* estimated wire loads, removed once drawn
+xwpa pda  vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+xwpk pdk  vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+xwfp fb_p vss sky130_fd_pr__cap_mim_m3_1 W=7  L=7  MF=1 m=1
+xwfn fb_n vss sky130_fd_pr__cap_mim_m3_1 W=7  L=7  MF=1 m=1
+
+.ends tia_core

@@ -1,0 +1,299 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------
+# measure.py  figures of the receiver's benches from ngspice data
+# ------------------------------------------------------------
+"""Reads the tables that the benches write with wrdata and prints figures as
+'name = value' lines for the sign-off tool. Every failure to find what a
+figure needs raises MeasureError, so a broken run never prints a figure."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------
+# data files
+# ------------------------------------------------------------
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and
+    wr_singlescale, by name. Complex columns come as NAME.re and NAME.im
+    when the deck writes real() and imag() itself."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+def column(table, name):
+    try:
+        return table[name.lower()]
+    except KeyError:
+        raise MeasureError(f"no column {name}") from None
+
+
+# ------------------------------------------------------------
+# waveform helpers
+# ------------------------------------------------------------
+
+def crossings(time, value, level, rising):
+    """Times at which value crosses level, linearly interpolated."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    result = []
+    for i in index:
+        t0, t1, v0, v1 = time[i], time[i + 1], value[i], value[i + 1]
+        result.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return result
+
+
+def value_at(time, value, when):
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"sample time {when:.3e} s outside the run")
+    return float(np.interp(when, time, value))
+
+
+def logic_edges(table, name, rising):
+    strobe = column(table, name)
+    level = 0.5 * (np.max(strobe) + np.min(strobe))
+    if np.max(strobe) - np.min(strobe) < 0.5:
+        raise MeasureError(f"strobe {name} never switches")
+    return crossings(column(table, "time"), strobe, level, rising)
+
+
+# ------------------------------------------------------------
+# subtracted outputs
+# ------------------------------------------------------------
+
+READ_BEFORE_FALL = 5e-6
+
+
+def channel_results(table, channel):
+    """Each subtracted result of a channel ('r' or 'i'), read 5 us before its
+    sub strobe falls, inside the converter's read window."""
+    time = column(table, "time")
+    output = column(table, f"out{channel}_p") - column(table, f"out{channel}_n")
+    falls = logic_edges(table, f"{channel}_sub", rising=False)
+    if not falls:
+        raise MeasureError(f"no fall of {channel}_sub")
+    return [value_at(time, output, fall - READ_BEFORE_FALL) for fall in falls]
+
+
+def last(results, count, what):
+    if len(results) < count:
+        raise MeasureError(f"{what}: {len(results)} results, {count} needed")
+    return results[-count:]
+
+
+def cycle_error(table, expect_red, expect_ir, cycles):
+    """Worse channel's error from its expected result, in percent."""
+    worst = 0.0
+    figures = {}
+    for channel, expect in (("r", expect_red), ("i", expect_ir)):
+        results = last(channel_results(table, channel), cycles, channel)
+        errors = [100.0 * (value - expect) / expect for value in results]
+        channel_worst = max(errors, key=abs)
+        figures[f"{'red' if channel == 'r' else 'ir'}_v"] = results[-1]
+        figures[f"{'red' if channel == 'r' else 'ir'}_err_pct"] = channel_worst
+        worst = max(worst, abs(channel_worst))
+    figures["err_pct"] = worst
+    return figures
+
+
+def ambient_shift(table, levels):
+    """Largest minus smallest result of each channel over the last `levels`
+    pairs, worse channel, in mV."""
+    worst = 0.0
+    figures = {}
+    for channel in ("r", "i"):
+        results = last(channel_results(table, channel), levels, channel)
+        shift = 1e3 * (max(results) - min(results))
+        figures[f"{'red' if channel == 'r' else 'ir'}_shift_mv"] = shift
+        worst = max(worst, shift)
+    figures["shift_mv"] = worst
+    return figures
+
+
+# ------------------------------------------------------------
+# wake-up
+# ------------------------------------------------------------
+
+def settle_time(time, value, start, final_time, band_fraction):
+    """Time from start until value stays within band_fraction of its value at
+    final_time."""
+    final = value_at(time, value, final_time)
+    band = band_fraction * abs(final)
+    if band <= 0.0:
+        raise MeasureError("final value is zero, so the band is empty")
+    window = (time >= start) & (time <= final_time)
+    outside = np.nonzero(window & (np.abs(value - final) > band))[0]
+    if len(outside) == 0:
+        return 0.0
+    i = outside[-1]
+    if i + 1 >= len(time):
+        raise MeasureError("output never settles inside the run")
+    # interpolate the last exit from the band
+    v0, v1 = value[i] - final, value[i + 1] - final
+    edge = band if v0 > 0 else -band
+    t_exit = time[i] + (edge - v0) * (time[i + 1] - time[i]) / (v1 - v0) if v1 != v0 else time[i + 1]
+    return t_exit - start
+
+
+def wakeup(table, final_after, wakes):
+    """Worse settling time of the last `wakes` wake-ups, each judged against
+    its own output final_after pd_n rises."""
+    time = column(table, "time")
+    output = column(table, "tia_p") - column(table, "tia_n")
+    rises = last(logic_edges(table, "pd_n", rising=True), wakes, "pd_n rises")
+    runs = logic_edges(table, "run", rising=True)
+    figures = {}
+    worst = 0.0
+    for number, rise in enumerate(rises, start=1):
+        settle = settle_time(time, output, rise, rise + final_after, 0.01)
+        release = [edge for edge in runs if edge > rise]
+        if not release:
+            raise MeasureError("run never rises after pd_n")
+        figures[f"settle{number}_us"] = 1e6 * settle
+        figures[f"release{number}_us"] = 1e6 * (release[0] - rise)
+        figures[f"pre_release{number}_mv"] = 1e3 * value_at(time, output, release[0] - 50e-9)
+        worst = max(worst, settle)
+    figures["settle_us"] = 1e6 * worst
+    return figures
+
+
+# ------------------------------------------------------------
+# test mode against an external current
+# ------------------------------------------------------------
+
+def tester_error(test_table, external_table, cycles):
+    """Worse channel's transimpedance error of the test-mode reading against
+    the reading with the external current, in percent."""
+    figures = {}
+    worst = None
+    for channel, name in (("r", "red"), ("i", "ir")):
+        test = last(channel_results(test_table, channel), cycles, "test mode")
+        external = last(channel_results(external_table, channel), cycles, "external")
+        test_mean, external_mean = float(np.mean(test)), float(np.mean(external))
+        if abs(external_mean) < 1e-3:
+            raise MeasureError(f"{name}: no reading with the external current")
+        error = 100.0 * (test_mean / external_mean - 1.0)
+        figures[f"{name}_test_v"] = test_mean
+        figures[f"{name}_ext_v"] = external_mean
+        figures[f"{name}_err_pct"] = error
+        if worst is None or abs(error) > abs(worst):
+            worst = error
+    figures["zt_err_pct"] = worst
+    return figures
+
+
+# ------------------------------------------------------------
+# loop stability
+# ------------------------------------------------------------
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees of the loop gain `gain` (complex, positive at
+    low frequency for negative feedback) at its first unity crossing."""
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1.0:
+        raise MeasureError("loop gain below 1 at the lowest frequency")
+    below = np.nonzero(magnitude <= 1.0)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls to 1")
+    i = below[0]
+    # log-log interpolation of the crossing
+    f0, f1 = math.log(frequency[i - 1]), math.log(frequency[i])
+    m0, m1 = math.log(magnitude[i - 1]), math.log(magnitude[i])
+    share = (0.0 - m0) / (m1 - m0)
+    phase = np.unwrap(np.angle(gain))
+    at_crossing = phase[i - 1] + share * (phase[i] - phase[i - 1])
+    return 180.0 + math.degrees(at_crossing), math.exp(f0 + share * (f1 - f0))
+
+
+def stab(directory, cases):
+    """Worst phase margin of each group of loops. Each case is GROUP:FILE,
+    whose table holds frequency, t.re and t.im."""
+    worst = {}
+    figures = {}
+    for case in cases:
+        group, _, name = case.partition(":")
+        table = read_table(os.path.join(directory, name))
+        gain = column(table, "t.re") + 1j * column(table, "t.im")
+        margin, crossing = phase_margin(column(table, "frequency"), gain)
+        label = os.path.splitext(name)[0]
+        figures[f"{label}_deg"] = margin
+        figures[f"{label}_ugf_khz"] = crossing / 1e3
+        worst[group] = min(worst.get(group, margin), margin)
+    for group, margin in worst.items():
+        figures[f"pm_{group}_deg"] = margin
+    return figures
+
+
+# ------------------------------------------------------------
+# command line
+# ------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["cycle", "ambient", "wakeup", "tester", "stab"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--data", default=None, help="data file, default BENCH.dat")
+    parser.add_argument("--expect-red", type=float, default=0.40)
+    parser.add_argument("--expect-ir", type=float, default=0.40)
+    parser.add_argument("--cycles", type=int, default=2)
+    parser.add_argument("--levels", type=int, default=4)
+    parser.add_argument("--final-after", type=float, default=100e-6)
+    parser.add_argument("--wakes", type=int, default=2)
+    parser.add_argument("--case", action="append", default=[])
+    args = parser.parse_args(argv)
+
+    data = os.path.join(args.dir, args.data or f"{args.bench}.dat")
+    try:
+        if args.bench == "cycle":
+            figures = cycle_error(read_table(data), args.expect_red, args.expect_ir, args.cycles)
+        elif args.bench == "ambient":
+            figures = ambient_shift(read_table(data), args.levels)
+        elif args.bench == "wakeup":
+            figures = wakeup(read_table(data), args.final_after, args.wakes)
+        elif args.bench == "tester":
+            figures = tester_error(read_table(os.path.join(args.dir, "tester_test.dat")),
+                                   read_table(os.path.join(args.dir, "tester_ext.dat")),
+                                   args.cycles)
+        else:
+            if not args.case:
+                raise MeasureError("stab needs at least one --case GROUP:FILE")
+            figures = stab(args.dir, args.case)
+    except MeasureError as error:
+        print(f"measure.py {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
