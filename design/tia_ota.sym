@@ -1,0 +1,52 @@
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------
+* tia_ota.sym  two-stage Miller OTA with output CMFB
+* ------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -120 -10 120 -10 {}
+L 4 -120 140 120 140 {}
+L 4 -120 -10 -120 140 {}
+L 4 120 -10 120 140 {}
+B 5 -142.5 7.5 -137.5 12.5 {name=inp dir=in}
+L 7 -140 10 -120 10 {}
+T {inp} -115 4 0 0 0.2 0.2 {}
+B 5 -142.5 27.5 -137.5 32.5 {name=inn dir=in}
+L 7 -140 30 -120 30 {}
+T {inn} -115 24 0 0 0.2 0.2 {}
+B 5 137.5 7.5 142.5 12.5 {name=oa_p dir=out}
+L 7 120 10 140 10 {}
+T {oa_p} 115 4 0 1 0.2 0.2 {}
+B 5 137.5 27.5 142.5 32.5 {name=oa_n dir=out}
+L 7 120 30 140 30 {}
+T {oa_n} 115 24 0 1 0.2 0.2 {}
+B 5 -142.5 47.5 -137.5 52.5 {name=fb_p dir=in}
+L 7 -140 50 -120 50 {}
+T {fb_p} -115 44 0 0 0.2 0.2 {}
+B 5 -142.5 67.5 -137.5 72.5 {name=fb_n dir=in}
+L 7 -140 70 -120 70 {}
+T {fb_n} -115 64 0 0 0.2 0.2 {}
+B 5 -142.5 87.5 -137.5 92.5 {name=vcm dir=in}
+L 7 -140 90 -120 90 {}
+T {vcm} -115 84 0 0 0.2 0.2 {}
+B 5 137.5 47.5 142.5 52.5 {name=ib dir=inout}
+L 7 120 50 140 50 {}
+T {ib} 115 44 0 1 0.2 0.2 {}
+B 5 -142.5 107.5 -137.5 112.5 {name=pd_n dir=in}
+L 7 -140 110 -120 110 {}
+T {pd_n} -115 104 0 0 0.2 0.2 {}
+B 5 137.5 67.5 142.5 72.5 {name=vdd dir=inout}
+L 7 120 70 140 70 {}
+T {vdd} 115 64 0 1 0.2 0.2 {}
+B 5 137.5 87.5 142.5 92.5 {name=vss dir=inout}
+L 7 120 90 140 90 {}
+T {vss} 115 84 0 1 0.2 0.2 {}
+T {@symname} 0 -30 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 145 0 0 0.2 0.2 {hcenter=true}
