@@ -5,8 +5,10 @@ puffin-tia noise: input-referred noise with the DAC's gate lines held
 * ngspice has no periodic noise analysis, so this is a .noise estimate
 * of a clocked circuit, taken in the awake state between refreshes.
 * The held gate lines have no DC path. Each is tied through a noiseless
-* 1 TOhm resistor to a source set to its tracked value, found first
-* with ref high, and the operating point is checked against it.
+* 1 GOhm resistor to a source set to its tracked value, found first
+* with ref high, and the operating point is checked against it. The tie
+* corner is below 100 Hz, so in the band each line is held by its
+* capacitance alone.
 .include design/puffin_ana.spice
 .include bench/tb.inc
 
@@ -29,8 +31,8 @@ xconi outi_p outi_n 0 converter
 * ------------------------------------------------------------
 vhn hold_n 0 dc 0
 vhp hold_p 0 dc 0
-rhn xdut.xtop.xcore.xdac.nline hold_n 1e12 noisy=0
-rhp xdut.xtop.xcore.xdac.pline hold_p 1e12 noisy=0
+rhn xdut.xtop.xcore.xdac.nline hold_n 1e9 noisy=0
+rhp xdut.xtop.xcore.xdac.pline hold_p 1e9 noisy=0
 
 * Latched code and range. A latch holding a zero in the operating point
 * with ref low can settle at its metastable point, so each latch output
@@ -48,7 +50,7 @@ rr1 xdut.xtop.xcore.xfb.q1 0 100 noisy=0
 rr0 xdut.xtop.xcore.xfb.q0 0 100 noisy=0
 
 * The default gmin of 1 pS across each junction would pull a held line
-* through its 1 TOhm tie by tens of millivolts.
+* through its tie by millivolts.
 .option gmin=1e-15
 
 * ------------------------------------------------------------

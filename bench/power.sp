@@ -13,6 +13,7 @@ xdut pda pdk irefp outr_p outr_n outi_p outi_n
 + test_en tinj tcode3 tcode2 tcode1 tcode0 vdd 0 puffin_ana
 
 xpd   pda pdk photodiode
+iroom pdk pda dc 0
 xref  iref reference
 viref iref irefp dc 0
 xconr outr_p outr_n 0 converter
@@ -30,10 +31,11 @@ xiled i_led  strobe delay=530u width=20u period=1m
 xidrk i_dark strobe delay=780u width=20u period=1m
 xisub i_sub  strobe delay=802u width=18u period=1m
 
-xc3 code3 level high=0
-xc2 code2 level high=0
-xc1 code1 level high=0
-xc0 code0 level high=0
+ecode s_code 0 vdd 0 0
+rc3 s_code code3 1k
+rc2 s_code code2 1k
+rc1 s_code code1 1k
+rc0 s_code code0 1k
 xg1 rng1  level high=0
 xg0 rng0  level high=0
 xte test_en level high=0
@@ -54,6 +56,21 @@ if (ivdd < 0) & (iiref > 0)
   let awake = -iawake * 1e6
   echo "iavg_ua = $&iavg"
   echo "awake_ua = $&awake"
+end
+
+* Code 15 against 15 uA of room light: the DAC's own current counts,
+* and while asleep both halves must be off.
+alter iroom dc = 15u
+alter ecode gain = 1
+tran 0.2u 2.01m 0 1u
+meas tran ivdd15 avg i(vdd) from=1.01m to=2.01m
+meas tran iiref15 avg i(viref) from=1.01m to=2.01m
+meas tran iasleep15 avg i(vdd) from=1.1m to=1.25m
+if (ivdd15 < 0) & (iiref15 > 0)
+  let iavg15 = (iiref15 - ivdd15) * 1e6
+  let asleep15 = -iasleep15 * 1e6
+  echo "iavg15_ua = $&iavg15"
+  echo "asleep15_ua = $&asleep15"
 end
 .endc
 .end

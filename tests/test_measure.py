@@ -160,9 +160,19 @@ def test_settle_band_is_relative_to_the_final_value():
 
 @pytest.mark.parametrize("red, ir, worst", [(0.51, 0.495, 2.0), (0.495, 0.51, 2.0), (0.485, 0.5, -3.0)])
 def test_tester_ratio(tmp_path, red, ir, worst):
-    test = measure.read_table(write_table(tmp_path / "t.dat", cycle_table([red], [ir])))
-    external = measure.read_table(write_table(tmp_path / "e.dat", cycle_table([0.50], [0.50])))
-    assert measure.tester_error(test, external, 1)["zt_err_pct"] == pytest.approx(worst, rel=1e-3)
+    # external current in the first two cycles, test mode in the last two
+    table = measure.read_table(write_table(tmp_path / "t.dat",
+                                           cycle_table([0.50, 0.50, red, red], [0.50, 0.50, ir, ir])))
+    assert measure.tester_error(table, 2.0e-3, 1)["zt_err_pct"] == pytest.approx(worst, rel=1e-3)
+
+
+def test_tester_keeps_the_two_readings_apart(tmp_path):
+    table = measure.read_table(write_table(tmp_path / "t.dat",
+                                           cycle_table([0.25, 0.50, 1.00, 0.50], [0.25, 0.50, 1.00, 0.50])))
+    figures = measure.tester_error(table, 2.0e-3, 1)
+    assert figures["red_ext_v"] == pytest.approx(0.50)
+    assert figures["red_test_v"] == pytest.approx(0.50)
+    assert measure.tester_error(table, 2.0e-3, 2)["zt_err_pct"] == pytest.approx(100 * (0.75 / 0.375 - 1), rel=1e-3)
 
 
 # ------------------------------------------------------------

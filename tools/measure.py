@@ -190,14 +190,17 @@ def wakeup(table, final_after, wakes):
 # test mode against an external current
 # ------------------------------------------------------------
 
-def tester_error(test_table, external_table, cycles):
-    """Worse channel's transimpedance error of the test-mode reading against
-    the reading with the external current, in percent."""
+def tester_error(table, split, cycles):
+    """Worse channel's transimpedance error of the test-mode reading (after
+    `split`) against the reading with the external current (before it), in
+    percent."""
     figures = {}
     worst = None
+    falls = {channel: logic_edges(table, f"{channel}_sub", rising=False) for channel in ("r", "i")}
     for channel, name in (("r", "red"), ("i", "ir")):
-        test = last(channel_results(test_table, channel), cycles, "test mode")
-        external = last(channel_results(external_table, channel), cycles, "external")
+        results = channel_results(table, channel)
+        external = last([v for v, t in zip(results, falls[channel]) if t < split], cycles, "external")
+        test = last([v for v, t in zip(results, falls[channel]) if t > split], cycles, "test mode")
         test_mean, external_mean = float(np.mean(test)), float(np.mean(external))
         if abs(external_mean) < 1e-3:
             raise MeasureError(f"{name}: no reading with the external current")
@@ -269,6 +272,8 @@ def main(argv=None):
     parser.add_argument("--final-after", type=float, default=100e-6)
     parser.add_argument("--wakes", type=int, default=2)
     parser.add_argument("--case", action="append", default=[])
+    parser.add_argument("--split", type=float, default=2.0e-3,
+                        help="tester: time that ends the external-current readings")
     args = parser.parse_args(argv)
 
     data = os.path.join(args.dir, args.data or f"{args.bench}.dat")
@@ -280,9 +285,7 @@ def main(argv=None):
         elif args.bench == "wakeup":
             figures = wakeup(read_table(data), args.final_after, args.wakes)
         elif args.bench == "tester":
-            figures = tester_error(read_table(os.path.join(args.dir, "tester_test.dat")),
-                                   read_table(os.path.join(args.dir, "tester_ext.dat")),
-                                   args.cycles)
+            figures = tester_error(read_table(data), args.split, args.cycles)
         else:
             if not args.case:
                 raise MeasureError("stab needs at least one --case GROUP:FILE")
