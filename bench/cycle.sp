@@ -26,14 +26,7 @@ xconi outi_p outi_n 0 converter
 * ------------------------------------------------------------
 * host timing, phases of 250 us from 10 us
 * ------------------------------------------------------------
-xpdn  pd_n   strobe delay=10u  width=60u period=250u
-xrefs ref    strobe delay=10u  width=5u  period=500u
-xrled r_led  strobe delay=530u width=20u period=1m
-xrdrk r_dark strobe delay=780u width=20u period=1m
-xrsub r_sub  strobe delay=802u width=18u period=1m
-xiled i_led  strobe delay=30u  width=20u period=1m
-xidrk i_dark strobe delay=280u width=20u period=1m
-xisub i_sub  strobe delay=302u width=18u period=1m
+xhost pd_n ref r_led r_dark r_sub i_led i_dark i_sub host red=510u ir=10u
 
 * code 5 on the 1 uA range, test mode off
 xc3 code3 level high=0
@@ -42,12 +35,7 @@ xc1 code1 level high=0
 xc0 code0 level high=1
 xg1 rng1  level high=0
 xg0 rng0  level high=0
-xte test_en level high=0
-xti tinj  level high=0
-xt3 tcode3 level high=0
-xt2 tcode2 level high=0
-xt1 tcode1 level high=0
-xt0 tcode0 level high=0
+xoff test_en tinj tcode3 tcode2 tcode1 tcode0 test_off
 
 .control
 save outr_p outr_n outi_p outi_n r_sub i_sub

@@ -75,12 +75,7 @@ xrs r_sub  level high=0
 xil i_led  level high=0
 xid i_dark level high=0
 xis i_sub  level high=0
-xte test_en level high=0
-xti tinj  level high=0
-xt3 tcode3 level high=0
-xt2 tcode2 level high=0
-xt1 tcode1 level high=0
-xt0 tcode0 level high=0
+xoff test_en tinj tcode3 tcode2 tcode1 tcode0 test_off
 
 .control
 foreach code 10 15

@@ -64,12 +64,7 @@ xc3 code3 level high=0
 xc2 code2 level high=0
 xc1 code1 level high=0
 xc0 code0 level high=0
-xte test_en level high=0
-xti tinj  level high=0
-xt3 tcode3 level high=0
-xt2 tcode2 level high=0
-xt1 tcode1 level high=0
-xt0 tcode0 level high=0
+xoff test_en tinj tcode3 tcode2 tcode1 tcode0 test_off
 
 * DC path for the red subtractor's summing nodes, which only capacitors
 * reach while it subtracts; far below the loop's crossover

@@ -15,6 +15,30 @@ vsrc src 0 dc {high*vdd}
 rsrc src out 1k
 .ends level
 
+* host timing: phases of 250 us awake for 60 us, ref in the LED phases,
+* each channel's track strobe at 20 to 40 us of its LED and dark phase
+* and its sub strobe at 42 to 60 us of the dark phase
+.subckt host pd_n ref r_led r_dark r_sub i_led i_dark i_sub params: red=10u ir=510u
+xpdn  pd_n   strobe delay={min(red,ir)} width=60u period=250u
+xrefs ref    strobe delay={min(red,ir)} width=5u  period=500u
+xrled r_led  strobe delay={red+20u}     width=20u period=1m
+xrdrk r_dark strobe delay={red+270u}    width=20u period=1m
+xrsub r_sub  strobe delay={red+292u}    width=18u period=1m
+xiled i_led  strobe delay={ir+20u}      width=20u period=1m
+xidrk i_dark strobe delay={ir+270u}     width=20u period=1m
+xisub i_sub  strobe delay={ir+292u}     width=18u period=1m
+.ends host
+
+* test mode off: test_en, tinj and tcode held low
+.subckt test_off test_en tinj tcode3 tcode2 tcode1 tcode0
+xte test_en level high=0
+xti tinj    level high=0
+xt3 tcode3  level high=0
+xt2 tcode2  level high=0
+xt1 tcode1  level high=0
+xt0 tcode0  level high=0
+.ends test_off
+
 * ------------------------------------------------------------
 * photodiode and light
 * ------------------------------------------------------------

@@ -31,14 +31,7 @@ xconi outi_p outi_n 0 converter
 * ------------------------------------------------------------
 * host timing, red phase first at 10 us
 * ------------------------------------------------------------
-xpdn  pd_n   strobe delay=10u  width=60u period=250u
-xrefs ref    strobe delay=10u  width=5u  period=500u
-xrled r_led  strobe delay=30u  width=20u period=1m
-xrdrk r_dark strobe delay=280u width=20u period=1m
-xrsub r_sub  strobe delay=302u width=18u period=1m
-xiled i_led  strobe delay=530u width=20u period=1m
-xidrk i_dark strobe delay=780u width=20u period=1m
-xisub i_sub  strobe delay=802u width=18u period=1m
+xhost pd_n ref r_led r_dark r_sub i_led i_dark i_sub host red=10u ir=510u
 
 xc3 code3 level high=0
 xc2 code2 level high=0

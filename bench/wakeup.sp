@@ -40,12 +40,7 @@ xc1 code1 level high=0
 xc0 code0 level high=1
 xg1 rng1  level high=0
 xg0 rng0  level high=0
-xte test_en level high=0
-xti tinj  level high=0
-xt3 tcode3 level high=0
-xt2 tcode2 level high=0
-xt1 tcode1 level high=0
-xt0 tcode0 level high=0
+xoff test_en tinj tcode3 tcode2 tcode1 tcode0 test_off
 
 .control
 save xdut.tia_p xdut.tia_n pd_n xdut.xtop.run

@@ -93,15 +93,20 @@ def logic_edges(table, name, rising):
 READ_BEFORE_FALL = 5e-6
 
 
-def channel_results(table, channel):
-    """Each subtracted result of a channel ('r' or 'i'), read 5 us before its
-    sub strobe falls, inside the converter's read window."""
+def channel_readings(table, channel):
+    """(time, result) of each subtracted result of a channel ('r' or 'i'),
+    read 5 us before its sub strobe falls, inside the converter's read
+    window; time is that of the fall."""
     time = column(table, "time")
     output = column(table, f"out{channel}_p") - column(table, f"out{channel}_n")
     falls = logic_edges(table, f"{channel}_sub", rising=False)
     if not falls:
         raise MeasureError(f"no fall of {channel}_sub")
-    return [value_at(time, output, fall - READ_BEFORE_FALL) for fall in falls]
+    return [(fall, value_at(time, output, fall - READ_BEFORE_FALL)) for fall in falls]
+
+
+def channel_results(table, channel):
+    return [value for _, value in channel_readings(table, channel)]
 
 
 def last(results, count, what):
@@ -196,11 +201,10 @@ def tester_error(table, split, cycles):
     percent."""
     figures = {}
     worst = None
-    falls = {channel: logic_edges(table, f"{channel}_sub", rising=False) for channel in ("r", "i")}
     for channel, name in (("r", "red"), ("i", "ir")):
-        results = channel_results(table, channel)
-        external = last([v for v, t in zip(results, falls[channel]) if t < split], cycles, "external")
-        test = last([v for v, t in zip(results, falls[channel]) if t > split], cycles, "test mode")
+        readings = channel_readings(table, channel)
+        external = last([value for when, value in readings if when < split], cycles, "external")
+        test = last([value for when, value in readings if when > split], cycles, "test mode")
         test_mean, external_mean = float(np.mean(test)), float(np.mean(external))
         if abs(external_mean) < 1e-3:
             raise MeasureError(f"{name}: no reading with the external current")
