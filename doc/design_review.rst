@@ -14,7 +14,11 @@ requirements and the plan. Each finding below was worked as a concrete case
 at the worst corner. The table gives the failing case, its severity, the fix
 that was designed in, and the test or run that covers it. Figures are from
 the transistor-level schematics of the leaf cells (no layout yet), in the
-runs named in the last column.
+runs named in the last column. Unless a row says otherwise, figures come
+from the CI run of ``make test`` on commit ce588c1 (2026-12-20), whose
+``signoff run signoff/puffin.toml`` covered tt, ss_cold and ff_hot on the
+schematics with estimated wire loads. Figures called block runs come from
+the blocks' own decks while they were designed, and are not part of CI.
 
 .. list-table::
    :header-rows: 1
