@@ -14,7 +14,7 @@ rwake   wake   pd_n  1k
 * ------------------------------------------------------------
 * cell under test
 * ------------------------------------------------------------
-xbias   pd_n vcm rdy run ib_ota ib_fcr ib_fci vdd 0 bias
+xbias   pd_n vcm rdy trimmed run ib_ota ib_fcr ib_fci vdd 0 bias
 
 * ------------------------------------------------------------
 * loads
@@ -26,6 +26,7 @@ xlfcr   ib_fcr ib_fcr vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=
 xlfci   ib_fci ib_fci vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0 mult=1
 cvcm    vcm    0     5p
 crdy    rdy    0     20f
+ctrim   trimmed 0    20f
 crun    run    0     20f
 
 * Tighter reltol: at the default the settled ib_ota wanders by about 1 %,

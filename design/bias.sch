@@ -12,12 +12,13 @@ T {bias.sch  beta multiplier, vcm buffer and wake timers} -40 -200 0 0 0.6 0.6 {
 C {ipin.sym} 0 40 0 0 {name=p1 lab=pd_n}
 C {opin.sym} 0 80 0 0 {name=p2 lab=vcm}
 C {opin.sym} 0 120 0 0 {name=p3 lab=rdy}
-C {opin.sym} 0 160 0 0 {name=p4 lab=run}
-C {iopin.sym} 0 200 0 0 {name=p5 lab=ib_ota}
-C {iopin.sym} 0 240 0 0 {name=p6 lab=ib_fcr}
-C {iopin.sym} 0 280 0 0 {name=p7 lab=ib_fci}
-C {iopin.sym} 0 320 0 0 {name=p8 lab=vdd}
-C {iopin.sym} 0 360 0 0 {name=p9 lab=vss}
+C {opin.sym} 0 160 0 0 {name=p10 lab=trimmed}
+C {opin.sym} 0 200 0 0 {name=p4 lab=run}
+C {iopin.sym} 0 240 0 0 {name=p5 lab=ib_ota}
+C {iopin.sym} 0 280 0 0 {name=p6 lab=ib_fcr}
+C {iopin.sym} 0 320 0 0 {name=p7 lab=ib_fci}
+C {iopin.sym} 0 360 0 0 {name=p8 lab=vdd}
+C {iopin.sym} 0 400 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 80 0 0 {name=MN1 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 50 0 1 {name=l1 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 380 80 0 0 {name=l2 sig_type=std_logic lab=nb}
@@ -264,7 +265,7 @@ T {long L, small current for CT2} 2020 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1640 0 0 {name=CT2 model=cap_mim_m3_1 W=16.9 L=16.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 1610 0 1 {name=l162 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 2500 1670 0 1 {name=l163 sig_type=std_logic lab=vss}
-T {sets run delay after rdy} 2440 1690 0 0 0.2 0.2 {}
+T {sets servo interval after rdy} 2440 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1900 0 0 {name=MTR2 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1870 0 1 {name=l164 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 380 1900 0 0 {name=l165 sig_type=std_logic lab=r1}
@@ -284,14 +285,54 @@ C {lab_pin.sym} 1260 1930 0 1 {name=l174 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 1900 0 1 {name=l175 sig_type=std_logic lab=vss}
 T {long L limits crowbar current} 1180 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 1900 0 0 {name=MPTB2 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 1930 0 1 {name=l176 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1680 1930 0 1 {name=l176 sig_type=std_logic lab=trimmed}
 C {lab_pin.sym} 1640 1900 0 0 {name=l177 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 1680 1870 0 1 {name=l178 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 1900 0 1 {name=l179 sig_type=std_logic lab=vdd}
 T {minimum logic} 1600 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 1900 0 0 {name=MNTB2 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 1870 0 1 {name=l180 sig_type=std_logic lab=run}
+C {lab_pin.sym} 2100 1870 0 1 {name=l180 sig_type=std_logic lab=trimmed}
 C {lab_pin.sym} 2060 1900 0 0 {name=l181 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 2100 1930 0 1 {name=l182 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 1900 0 1 {name=l183 sig_type=std_logic lab=vss}
 T {minimum logic} 2020 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 2160 0 0 {name=MTI3 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 2190 0 1 {name=l601 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 2060 2160 0 0 {name=l602 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2100 2130 0 1 {name=l603 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 2160 0 1 {name=l604 sig_type=std_logic lab=vdd}
+T {long L, small current for CT3} 2020 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 2160 0 0 {name=CT3 model=cap_mim_m3_1 W=16.9 L=16.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2500 2130 0 1 {name=l605 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 2500 2190 0 1 {name=l606 sig_type=std_logic lab=vss}
+T {sets reset time after trimmed} 2440 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2420 0 0 {name=MTR3 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2390 0 1 {name=l607 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 380 2420 0 0 {name=l608 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 420 2450 0 1 {name=l609 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 2420 0 1 {name=l610 sig_type=std_logic lab=vss}
+T {empties CT3 until trimmed} 340 2470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 2420 0 0 {name=MPTA3 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 2450 0 1 {name=l611 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 800 2420 0 0 {name=l612 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 840 2390 0 1 {name=l613 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 840 2420 0 1 {name=l614 sig_type=std_logic lab=vdd}
+T {long L limits crowbar current} 760 2470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 2420 0 0 {name=MNTA3 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 2390 0 1 {name=l615 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 1220 2420 0 0 {name=l616 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 1260 2450 0 1 {name=l617 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 2420 0 1 {name=l618 sig_type=std_logic lab=vss}
+T {long L limits crowbar current} 1180 2470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 2420 0 0 {name=MPTB3 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 2450 0 1 {name=l619 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1640 2420 0 0 {name=l620 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 1680 2390 0 1 {name=l621 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 2420 0 1 {name=l622 sig_type=std_logic lab=vdd}
+T {minimum logic} 1600 2470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 2420 0 0 {name=MNTB3 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 2390 0 1 {name=l623 sig_type=std_logic lab=run}
+C {lab_pin.sym} 2060 2420 0 0 {name=l624 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 2100 2450 0 1 {name=l625 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 2420 0 1 {name=l626 sig_type=std_logic lab=vss}
+T {minimum logic} 2020 2470 0 0 0.2 0.2 {}

@@ -14,11 +14,11 @@
 + r_led r_dark r_sub i_led i_dark i_sub
 + test_en tinj tcode3 tcode2 tcode1 tcode0 vdd vss
 
-xcore pda pdk oa_p oa_n fb_p fb_n iref ref pd_n rdy run vcm ib_ota
+xcore pda pdk oa_p oa_n fb_p fb_n iref ref pd_n rdy trimmed run vcm ib_ota
 +     rng1 rng0 code3 code2 code1 code0 test_en tcode3 tcode2 tcode1 tcode0
 +     tn tnc tp tpc vdd vss tia_core
 
-xbias pd_n vcm rdy run ib_ota ib_fcr ib_fci vdd vss bias
+xbias pd_n vcm rdy trimmed run ib_ota ib_fcr ib_fci vdd vss bias
 
 xtm pda pdk tinj test_en pd_n tn tnc tp tpc vdd vss tmirror
 

@@ -36,15 +36,15 @@ T {rng0} -115 24 0 0 0.2 0.2 {}
 B 5 -142.5 47.5 -137.5 52.5 {name=ref dir=in}
 L 7 -140 50 -120 50 {}
 T {ref} -115 44 0 0 0.2 0.2 {}
-B 5 -142.5 67.5 -137.5 72.5 {name=rdy dir=in}
+B 5 -142.5 67.5 -137.5 72.5 {name=trimmed dir=in}
 L 7 -140 70 -120 70 {}
-T {rdy} -115 64 0 0 0.2 0.2 {}
+T {trimmed} -115 64 0 0 0.2 0.2 {}
 B 5 -142.5 87.5 -137.5 92.5 {name=run dir=in}
 L 7 -140 90 -120 90 {}
 T {run} -115 84 0 0 0.2 0.2 {}
-B 5 -142.5 107.5 -137.5 112.5 {name=vcm dir=in}
+B 5 -142.5 107.5 -137.5 112.5 {name=vtie dir=inout}
 L 7 -140 110 -120 110 {}
-T {vcm} -115 104 0 0 0.2 0.2 {}
+T {vtie} -115 104 0 0 0.2 0.2 {}
 B 5 137.5 87.5 142.5 92.5 {name=vdd dir=inout}
 L 7 120 90 140 90 {}
 T {vdd} 115 84 0 1 0.2 0.2 {}
