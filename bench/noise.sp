@@ -33,6 +33,9 @@ vhn hold_n 0 dc 0
 vhp hold_p 0 dc 0
 rhn xdut.xtop.xcore.xdac.nline hold_n 1e9 noisy=0
 rhp xdut.xtop.xcore.xdac.pline hold_p 1e9 noisy=0
+* The unit cascode line tncu is held like the gate lines.
+vhc hold_c 0 dc 0
+rhc xdut.xtop.xcore.xdac.tncu hold_c 1e9 noisy=0
 
 * Latched code and range. A latch holding a zero in the operating point
 * with ref low can settle at its metastable point, so each latch output
@@ -94,11 +97,16 @@ foreach code 10 15
   alter eref gain = 1
   op
   let tracked_n = v(xdut.xtop.xcore.xdac.nline)
-  let tracked_p = v(xdut.xtop.xcore.xdac.pline)
+* The P line is open from rdy on, so its tracked value is tp, from which it
+* is refreshed before the servo trims it; the trim is left out here.
+  let tracked_p = v(xdut.xtop.tp)
+  let tracked_c = v(xdut.xtop.xcore.xdac.tncu)
   set tracked_n = "$&tracked_n"
   set tracked_p = "$&tracked_p"
+  set tracked_c = "$&tracked_c"
   alter vhn dc = $tracked_n
   alter vhp dc = $tracked_p
+  alter vhc dc = $tracked_c
 
 * held state, checked against the tracked values
   alter eref gain = 0
