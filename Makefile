@@ -14,7 +14,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem --rcfile design/xschemrc -n -s -q -x \
                --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all kit netlists rtl typ corners mc tester test unit clean
+.PHONY: all kit netlists rtl typ corners mc tester crossings test unit clean
 
 all: netlists rtl
 
@@ -60,6 +60,10 @@ mc: netlists rtl
 
 tester: netlists rtl
 	$(SIGNOFF) sim $(CONFIG) tester
+
+# each block's shortest bench at the crossing corners, outside CI
+crossings: netlists rtl
+	$(PYTHON) tools/crossings.py --signoff $(SIGNOFF)
 
 # ------------------------------------------------------------
 # tests: sign-off of every configuration, then the project's own

@@ -16,7 +16,8 @@ xdut pda pdk iref outr_p outr_n outi_p outi_n
 * light: one warm-up pair, then one cycle at each level
 * ------------------------------------------------------------
 * Levels and codes change at 500 us + k ms, while asleep before
-* each red phase.
+* each red phase. Level 2 is code 3 straight after a pair at code 0,
+* the case that once missed the row at ss_cold by 8 mV.
 xpd   pda pdk photodiode
 iroom pdk pda pwl(0 0 1.5m 0 1.501m 3.3u 2.5m 3.3u 2.501m 6.7u
 +                 3.5m 6.7u 3.501m 10u)

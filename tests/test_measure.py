@@ -108,50 +108,138 @@ def test_cycle_uses_its_own_expected_value_per_channel(tmp_path):
 ])
 def test_ambient_shift_worse_channel(tmp_path, red, ir, worst):
     table = measure.read_table(write_table(tmp_path / "a.dat", cycle_table([0.2] + red, [0.2] + ir)))
-    assert measure.ambient_shift(table, 4)["shift_mv"] == pytest.approx(worst, rel=1e-3)
+    figures = measure.ambient_shift(table, 4)
+    assert figures["shift_mv"] == pytest.approx(worst, rel=1e-3)
+    assert figures["red_level2_mv"] == pytest.approx(1e3 * red[1], rel=1e-6)
+
+
+# ------------------------------------------------------------
+# full scale
+# ------------------------------------------------------------
+
+LEVELS = {"r": [0.4, 0.9], "i": [0.9, 0.4]}
+
+
+def test_full_scale_known_compression(tmp_path):
+    table = measure.read_table(write_table(tmp_path / "f.dat", cycle_table([0.4, 0.9 * 0.99], [0.9, 0.4])))
+    figures = measure.gain_linearity(table, LEVELS)
+    assert figures["red_gain_err_pct"] == pytest.approx(-1.0, rel=1e-3)
+    assert figures["ir_gain_err_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["gain_err_pct"] == pytest.approx(-1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("red, ir, worst", [(0.9 * 0.995, 0.9 * 1.02, 2.0), (0.9 * 1.02, 0.9 * 0.995, 2.0)])
+def test_full_scale_worse_channel_in_both_orders(tmp_path, red, ir, worst):
+    table = measure.read_table(write_table(tmp_path / "f.dat", cycle_table([0.4, red], [ir, 0.4])))
+    assert measure.gain_linearity(table, LEVELS)["gain_err_pct"] == pytest.approx(worst, rel=1e-3)
+
+
+def test_full_scale_catches_levels_taken_in_the_wrong_order(tmp_path):
+    table = measure.read_table(write_table(tmp_path / "f.dat", cycle_table([0.4, 0.9], [0.9, 0.4])))
+    swapped = {"r": [0.9, 0.4], "i": [0.9, 0.4]}
+    assert measure.gain_linearity(table, swapped)["red_gain_err_pct"] == pytest.approx(100 * (0.4 / 0.9 / (0.9 / 0.4) - 1), rel=1e-3)
+
+
+@pytest.mark.parametrize("levels", [{"r": [0.4], "i": [0.9, 0.4]}, {"r": [0.4, 0.4], "i": [0.9, 0.4]},
+                                    {"r": [0.0, 0.9], "i": [0.9, 0.4]}])
+def test_full_scale_bad_levels_fail(tmp_path, levels):
+    table = measure.read_table(write_table(tmp_path / "f.dat", cycle_table([0.4, 0.9], [0.9, 0.4])))
+    with pytest.raises(measure.MeasureError):
+        measure.gain_linearity(table, levels)
+
+
+def test_full_scale_garbled_levels_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.parse_levels("0.4;0.9")
 
 
 # ------------------------------------------------------------
 # wake-up
 # ------------------------------------------------------------
 
-def wake_table(final, tau, rises, hold=110e-6):
-    time = np.arange(0, rises[-1] + hold + 10e-6, 0.02e-6)
-    pd_n = strobe(time, rises, hold)
-    run = strobe(time, [rise + 5e-6 for rise in rises], hold - 5e-6)
+def wake_table(phases):
+    """phases: (rise, hold, final, tau) of each wake; the output rises
+    from 0 towards final while awake and run rises 5 us after pd_n."""
+    last = max(rise + hold for rise, hold, _, _ in phases)
+    time = np.arange(0, last + 10e-6, 0.02e-6)
+    pd_n = np.zeros_like(time)
+    run = np.zeros_like(time)
     differential = np.zeros_like(time)
-    for rise, value in zip(rises, final):
+    for rise, hold, final, tau in phases:
         awake = (time >= rise) & (time < rise + hold)
-        differential[awake] = value * (1 - np.exp(-(time[awake] - rise) / tau))
+        pd_n[awake] = 1.8
+        run[awake & (time >= rise + 5e-6)] = 1.8
+        differential[awake] = final * (1 - np.exp(-(time[awake] - rise) / tau))
     return {"time": time, "tia_p": 0.75 + differential / 2, "tia_n": 0.75 - differential / 2,
             "pd_n": pd_n, "run": run}
 
 
+def wake_figures(tmp_path, phases, steady, wakes):
+    table = measure.read_table(write_table(tmp_path / "w.dat", wake_table(phases)))
+    return measure.wakeup(table, steady, wakes, len(phases))
+
+
 @pytest.mark.parametrize("final", [0.5, -0.5])
 def test_wakeup_known_exponential(tmp_path, final):
-    table = measure.read_table(write_table(tmp_path / "w.dat", wake_table([final, final], 2e-6, [20e-6, 300e-6])))
-    figures = measure.wakeup(table, 100e-6, 2)
+    phases = [(20e-6, 60e-6, final, 2e-6), (300e-6, 200e-6, final, 1e-6)]
+    figures = wake_figures(tmp_path, phases, [("led", 2, 190e-6)], [("first", 1, "led")])
     assert figures["settle_us"] == pytest.approx(2.0 * math.log(100.0), rel=0.01)
-    assert figures["release1_us"] == pytest.approx(5.0, rel=0.01)
+    assert figures["release_first_us"] == pytest.approx(5.0, rel=0.01)
+    assert figures["steady_led_mv"] == pytest.approx(1e3 * final, rel=1e-4)
 
 
-@pytest.mark.parametrize("taus, worst", [((2e-6, 3e-6), 3e-6), ((3e-6, 2e-6), 3e-6)])
-def test_wakeup_worse_of_two_in_both_orders(tmp_path, taus, worst):
-    first = wake_table([0.5], taus[0], [20e-6])
-    second = wake_table([0.5, 0.5], taus[1], [20e-6, 300e-6])
-    table = dict(second)
-    early = first["time"]
-    mask = second["time"] <= early[-1]
-    for name in ("tia_p", "tia_n"):
-        table[name] = np.where(mask, np.interp(second["time"], early, first[name]), second[name])
-    table = measure.read_table(write_table(tmp_path / "w.dat", table))
-    assert measure.wakeup(table, 100e-6, 2)["settle_us"] == pytest.approx(1e6 * worst * math.log(100.0), rel=0.01)
+def test_wakeup_judges_against_the_steady_phase_not_its_own_end(tmp_path):
+    # 0.6 % short of the steady value: settled by its own end after 4.6 tau,
+    # but only after ln(0.497 / 0.002) = 5.5 tau against the steady phase
+    phases = [(20e-6, 60e-6, 0.497, 2e-6), (300e-6, 200e-6, 0.5, 1e-6)]
+    figures = wake_figures(tmp_path, phases, [("led", 2, 190e-6)], [("first", 1, "led")])
+    assert figures["settle_us"] == pytest.approx(2.0 * math.log(0.497 / 0.002), rel=0.01)
+
+
+def test_wakeup_each_kind_has_its_own_steady_output(tmp_path):
+    phases = [(20e-6, 60e-6, 0.5, 2e-6), (270e-6, 60e-6, 0.3, 2e-6),
+              (520e-6, 200e-6, 0.5, 1e-6), (770e-6, 200e-6, 0.3, 1e-6)]
+    steady = [("led", 3, 190e-6), ("dark", 4, 190e-6)]
+    figures = wake_figures(tmp_path, phases, steady, [("led", 1, "led"), ("dark", 2, "dark")])
+    assert figures["settle_dark_us"] == pytest.approx(2.0 * math.log(100.0), rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        wake_figures(tmp_path, phases, steady, [("led", 1, "dark")])
+
+
+@pytest.mark.parametrize("taus", [(2e-6, 3e-6), (3e-6, 2e-6)])
+def test_wakeup_worst_of_the_wakes_in_both_orders(tmp_path, taus):
+    phases = [(20e-6, 60e-6, 0.5, taus[0]), (270e-6, 60e-6, 0.5, taus[1]), (520e-6, 200e-6, 0.5, 1e-6)]
+    figures = wake_figures(tmp_path, phases, [("led", 3, 190e-6)], [("a", 1, "led"), ("b", 2, "led")])
+    assert figures["settle_us"] == pytest.approx(3.0 * math.log(100.0), rel=0.01)
+
+
+def test_wakeup_that_never_settles_in_its_window_fails(tmp_path):
+    phases = [(20e-6, 60e-6, 0.5, 20e-6), (300e-6, 200e-6, 0.5, 1e-6)]
+    with pytest.raises(measure.MeasureError):
+        wake_figures(tmp_path, phases, [("led", 2, 190e-6)], [("slow", 1, "led")])
+
+
+def test_wakeup_schedule_errors_fail(tmp_path):
+    phases = [(20e-6, 60e-6, 0.5, 2e-6), (300e-6, 200e-6, 0.5, 1e-6)]
+    table = measure.read_table(write_table(tmp_path / "w.dat", wake_table(phases)))
+    with pytest.raises(measure.MeasureError):
+        measure.wakeup(table, [("led", 2, 190e-6)], [("first", 1, "led")], 3)
+    with pytest.raises(measure.MeasureError):
+        measure.wakeup(table, [("led", 2, 250e-6)], [("first", 1, "led")], 2)
+    with pytest.raises(measure.MeasureError):
+        measure.wakeup(table, [("led", 2, 190e-6)], [("first", 1, "dark")], 2)
+
+
+@pytest.mark.parametrize("text", ["led:0:190e-6", "led:2", "led:x:1e-6", "led:2:-1"])
+def test_wakeup_garbled_steady_fails(text):
+    with pytest.raises(measure.MeasureError):
+        measure.parse_steady(text)
 
 
 def test_settle_band_is_relative_to_the_final_value():
     time = np.linspace(0, 100e-6, 100001)
     value = 0.436 * (1 - np.exp(-time / 2e-6))
-    assert measure.settle_time(time, value, 0.0, 100e-6, 0.01) == pytest.approx(2e-6 * math.log(100.0), rel=0.01)
+    assert measure.settle_time(time, value, 0.0, 100e-6, 0.436, 0.01) == pytest.approx(2e-6 * math.log(100.0), rel=0.01)
 
 
 # ------------------------------------------------------------

@@ -137,31 +137,66 @@ def ambient_shift(table, levels):
     figures = {}
     for channel in ("r", "i"):
         results = last(channel_results(table, channel), levels, channel)
+        name = "red" if channel == "r" else "ir"
+        for number, result in enumerate(results, start=1):
+            figures[f"{name}_level{number}_mv"] = 1e3 * result
         shift = 1e3 * (max(results) - min(results))
-        figures[f"{'red' if channel == 'r' else 'ir'}_shift_mv"] = shift
+        figures[f"{name}_shift_mv"] = shift
         worst = max(worst, shift)
     figures["shift_mv"] = worst
     return figures
+
+
+def gain_linearity(table, levels):
+    """Each channel's gain at its highest level against its gain at its
+    lowest, in percent, from its last results. levels maps 'r' and 'i' to
+    the net LED input of each of those results in order."""
+    figures = {}
+    worst = None
+    for channel, name in (("r", "red"), ("i", "ir")):
+        inputs = levels[channel]
+        if len(inputs) < 2 or min(inputs) <= 0.0 or min(inputs) == max(inputs):
+            raise MeasureError(f"{name}: needs two different positive levels")
+        results = last(channel_results(table, channel), len(inputs), name)
+        low, high = inputs.index(min(inputs)), inputs.index(max(inputs))
+        if abs(results[low]) < 1e-3:
+            raise MeasureError(f"{name}: no result at {inputs[low]}")
+        error = 100.0 * ((results[high] / inputs[high]) / (results[low] / inputs[low]) - 1.0)
+        figures[f"{name}_low_v"] = results[low]
+        figures[f"{name}_high_v"] = results[high]
+        figures[f"{name}_gain_err_pct"] = error
+        if worst is None or abs(error) > abs(worst):
+            worst = error
+    figures["gain_err_pct"] = worst
+    return figures
+
+
+def parse_levels(text):
+    try:
+        return [float(field) for field in text.split(",")]
+    except ValueError:
+        raise MeasureError(f"levels {text!r} are not numbers separated by commas") from None
 
 
 # ------------------------------------------------------------
 # wake-up
 # ------------------------------------------------------------
 
-def settle_time(time, value, start, final_time, band_fraction):
-    """Time from start until value stays within band_fraction of its value at
-    final_time."""
-    final = value_at(time, value, final_time)
+def settle_time(time, value, start, end, final, band_fraction):
+    """Time from start until value stays within band_fraction of final up
+    to end."""
     band = band_fraction * abs(final)
     if band <= 0.0:
         raise MeasureError("final value is zero, so the band is empty")
-    window = (time >= start) & (time <= final_time)
+    if end <= start or end > time[-1]:
+        raise MeasureError(f"settling window {start:.3e} to {end:.3e} s outside the run")
+    window = (time >= start) & (time <= end)
     outside = np.nonzero(window & (np.abs(value - final) > band))[0]
     if len(outside) == 0:
         return 0.0
     i = outside[-1]
-    if i + 1 >= len(time):
-        raise MeasureError("output never settles inside the run")
+    if time[i + 1] > end:
+        raise MeasureError(f"output leaves the band at the end of the window at {end:.3e} s")
     # interpolate the last exit from the band
     v0, v1 = value[i] - final, value[i + 1] - final
     edge = band if v0 > 0 else -band
@@ -169,23 +204,68 @@ def settle_time(time, value, start, final_time, band_fraction):
     return t_exit - start
 
 
-def wakeup(table, final_after, wakes):
-    """Worse settling time of the last `wakes` wake-ups, each judged against
-    its own output final_after pd_n rises."""
+def parse_wake(text):
+    """NAME:RISE:KIND, RISE counting pd_n's rising edges from 1."""
+    fields = text.split(":")
+    if len(fields) != 3 or not fields[1].isdigit() or int(fields[1]) < 1:
+        raise MeasureError(f"wake {text!r} is not NAME:RISE:KIND")
+    return fields[0], int(fields[1]), fields[2]
+
+
+def parse_steady(text):
+    """KIND:RISE:DELAY, the steady output of KIND read DELAY after that rise."""
+    fields = text.split(":")
+    try:
+        kind, rise, delay = fields[0], int(fields[1]), float(fields[2])
+    except (IndexError, ValueError):
+        raise MeasureError(f"steady {text!r} is not KIND:RISE:DELAY") from None
+    if len(fields) != 3 or rise < 1 or delay <= 0.0:
+        raise MeasureError(f"steady {text!r} is not KIND:RISE:DELAY")
+    return kind, rise, delay
+
+
+def wakeup(table, steady, wakes, rises_expected):
+    """Settling of each wake against the steady output of its kind.
+
+    steady: (KIND, RISE, DELAY) triples, the output DELAY after pd_n's
+    RISE-th rising edge, read while still awake. wakes: (NAME, RISE, KIND)
+    triples, each judged from its rise until pd_n falls again."""
     time = column(table, "time")
     output = column(table, "tia_p") - column(table, "tia_n")
-    rises = last(logic_edges(table, "pd_n", rising=True), wakes, "pd_n rises")
+    rises = logic_edges(table, "pd_n", rising=True)
+    falls = logic_edges(table, "pd_n", rising=False)
     runs = logic_edges(table, "run", rising=True)
+    if len(rises) != rises_expected:
+        raise MeasureError(f"pd_n rises {len(rises)} times, the schedule has {rises_expected}")
+
+    def awake_until(number):
+        rise = rises[number - 1]
+        later = [fall for fall in falls if fall > rise]
+        if not later:
+            raise MeasureError(f"pd_n never falls after rise {number}")
+        return rise, later[0]
+
     figures = {}
+    finals = {}
+    for kind, number, delay in steady:
+        rise, fall = awake_until(number)
+        if rise + delay >= fall:
+            raise MeasureError(f"steady {kind} read at {delay:.3e} s, after pd_n falls")
+        finals[kind] = value_at(time, output, rise + delay)
+        figures[f"steady_{kind}_mv"] = 1e3 * finals[kind]
+
     worst = 0.0
-    for number, rise in enumerate(rises, start=1):
-        settle = settle_time(time, output, rise, rise + final_after, 0.01)
-        release = [edge for edge in runs if edge > rise]
+    for name, number, kind in wakes:
+        if kind not in finals:
+            raise MeasureError(f"wake {name}: no steady output of kind {kind}")
+        rise, fall = awake_until(number)
+        settle = settle_time(time, output, rise, fall, finals[kind], 0.01)
+        release = [edge for edge in runs if rise < edge < fall]
         if not release:
-            raise MeasureError("run never rises after pd_n")
-        figures[f"settle{number}_us"] = 1e6 * settle
-        figures[f"release{number}_us"] = 1e6 * (release[0] - rise)
-        figures[f"pre_release{number}_mv"] = 1e3 * value_at(time, output, release[0] - 50e-9)
+            raise MeasureError(f"wake {name}: run never rises while awake")
+        figures[f"settle_{name}_us"] = 1e6 * settle
+        figures[f"release_{name}_us"] = 1e6 * (release[0] - rise)
+        figures[f"pre_release_{name}_mv"] = 1e3 * value_at(time, output, release[0] - 50e-9)
         worst = max(worst, settle)
     figures["settle_us"] = 1e6 * worst
     return figures
@@ -266,16 +346,24 @@ def stab(directory, cases):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["cycle", "ambient", "wakeup", "tester", "stab"])
+    parser.add_argument("bench", choices=["cycle", "ambient", "wakeup", "tester", "stab", "fullscale"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--data", default=None, help="data file, default BENCH.dat")
     parser.add_argument("--expect-red", type=float, default=0.40)
     parser.add_argument("--expect-ir", type=float, default=0.40)
     parser.add_argument("--cycles", type=int, default=2)
     parser.add_argument("--levels", type=int, default=4)
-    parser.add_argument("--final-after", type=float, default=100e-6)
-    parser.add_argument("--wakes", type=int, default=2)
+    parser.add_argument("--steady", action="append", default=[],
+                        help="wakeup: KIND:RISE:DELAY, the steady output of KIND")
+    parser.add_argument("--wake", action="append", default=[],
+                        help="wakeup: NAME:RISE:KIND, a wake judged against KIND")
+    parser.add_argument("--rises", type=int, default=0,
+                        help="wakeup: rising edges of pd_n in the schedule")
     parser.add_argument("--case", action="append", default=[])
+    parser.add_argument("--red-levels", default="0.4,0.9",
+                        help="fullscale: red LED input of each result, in order")
+    parser.add_argument("--ir-levels", default="0.9,0.4",
+                        help="fullscale: infrared LED input of each result, in order")
     parser.add_argument("--split", type=float, default=2.0e-3,
                         help="tester: time that ends the external-current readings")
     args = parser.parse_args(argv)
@@ -287,7 +375,13 @@ def main(argv=None):
         elif args.bench == "ambient":
             figures = ambient_shift(read_table(data), args.levels)
         elif args.bench == "wakeup":
-            figures = wakeup(read_table(data), args.final_after, args.wakes)
+            if not args.wake or not args.steady:
+                raise MeasureError("wakeup needs --steady and --wake")
+            figures = wakeup(read_table(data), [parse_steady(text) for text in args.steady],
+                             [parse_wake(text) for text in args.wake], args.rises)
+        elif args.bench == "fullscale":
+            levels = {"r": parse_levels(args.red_levels), "i": parse_levels(args.ir_levels)}
+            figures = gain_linearity(read_table(data), levels)
         elif args.bench == "tester":
             figures = tester_error(read_table(data), args.split, args.cycles)
         else:
