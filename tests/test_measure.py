@@ -202,8 +202,8 @@ def test_wakeup_each_kind_has_its_own_steady_output(tmp_path):
     steady = [("led", 3, 190e-6), ("dark", 4, 190e-6)]
     figures = wake_figures(tmp_path, phases, steady, [("led", 1, "led"), ("dark", 2, "dark")])
     assert figures["settle_dark_us"] == pytest.approx(2.0 * math.log(100.0), rel=0.01)
-    with pytest.raises(measure.MeasureError):
-        wake_figures(tmp_path, phases, steady, [("led", 1, "dark")])
+    swapped = wake_figures(tmp_path, phases, steady, [("led", 1, "dark")])
+    assert swapped["unsettled_led"] == 1
 
 
 @pytest.mark.parametrize("taus", [(2e-6, 3e-6), (3e-6, 2e-6)])
@@ -213,10 +213,11 @@ def test_wakeup_worst_of_the_wakes_in_both_orders(tmp_path, taus):
     assert figures["settle_us"] == pytest.approx(3.0 * math.log(100.0), rel=0.01)
 
 
-def test_wakeup_that_never_settles_in_its_window_fails(tmp_path):
+def test_wakeup_that_never_settles_counts_its_whole_window(tmp_path):
     phases = [(20e-6, 60e-6, 0.5, 20e-6), (300e-6, 200e-6, 0.5, 1e-6)]
-    with pytest.raises(measure.MeasureError):
-        wake_figures(tmp_path, phases, [("led", 2, 190e-6)], [("slow", 1, "led")])
+    figures = wake_figures(tmp_path, phases, [("led", 2, 190e-6)], [("slow", 1, "led")])
+    assert figures["settle_us"] == pytest.approx(60.0, rel=1e-3)
+    assert figures["unsettled_slow"] == 1
 
 
 def test_wakeup_schedule_errors_fail(tmp_path):

@@ -184,7 +184,8 @@ def parse_levels(text):
 
 def settle_time(time, value, start, end, final, band_fraction):
     """Time from start until value stays within band_fraction of final up
-    to end."""
+    to end. An output still outside the band at the end counts as the whole
+    window, end - start, which is then a lower bound."""
     band = band_fraction * abs(final)
     if band <= 0.0:
         raise MeasureError("final value is zero, so the band is empty")
@@ -196,7 +197,7 @@ def settle_time(time, value, start, end, final, band_fraction):
         return 0.0
     i = outside[-1]
     if time[i + 1] > end:
-        raise MeasureError(f"output leaves the band at the end of the window at {end:.3e} s")
+        return end - start
     # interpolate the last exit from the band
     v0, v1 = value[i] - final, value[i + 1] - final
     edge = band if v0 > 0 else -band
@@ -260,6 +261,8 @@ def wakeup(table, steady, wakes, rises_expected):
             raise MeasureError(f"wake {name}: no steady output of kind {kind}")
         rise, fall = awake_until(number)
         settle = settle_time(time, output, rise, fall, finals[kind], 0.01)
+        if settle >= fall - rise:
+            figures[f"unsettled_{name}"] = 1
         release = [edge for edge in runs if rise < edge < fall]
         if not release:
             raise MeasureError(f"wake {name}: run never rises while awake")
