@@ -5,7 +5,8 @@
 PDK        ?= sky130A
 CONFIG     := signoff/puffin.toml
 CELLS      := tia_ota tia_fb idac tmirror cds_sc fc_ota bias
-NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+CORE_CELLS := tia_ota tia_fb idac
+NETLISTS   := $(CELLS:%=build/xschem/%.spice) build/core/tia_core.spice
 PYTHON     ?= python3
 SIGNOFF    ?= signoff
 
@@ -36,6 +37,11 @@ build/xschem/%.spice: design/%.sch design/%.sym design/xschemrc | kit
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+# the core's schematic for LVS: its level and its three leaf cells
+build/core/tia_core.spice: design/tia_core.spice $(CORE_CELLS:%=build/xschem/%.spice)
+	@mkdir -p build/core
+	cat $^ > $@
 
 # ------------------------------------------------------------
 # sequencer for d_cosim
