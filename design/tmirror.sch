@@ -269,8 +269,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 -160 0 0 {name=Mpm6 W=2 L=19.5 nf=1 mult
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -160 0 1 {name=Mpm7 W=2 L=19.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -160 0 0 {name=Mpm8 W=2 L=19.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {eight units W=2 L=19.5, two high by four wide, in common centroid} 1360 -570 0 0 0.2 0.2 {}
-T {L is 19.5 rather than 20 because a two-high stack carries 2.6 % less than} 1360 -550 0 0 0.2 0.2 {}
-T {one device of twice the length, which one DAC half unit would give} 1360 -530 0 0 0.2 0.2 {}
+T {L is trimmed from 20 because a two-high stack of L=20 units carries about} 1360 -550 0 0 0.2 0.2 {}
+T {2.6 % less than the W=2 L=10 reference unit that it copies} 1360 -530 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 -280 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1560 -280 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 -280 0 0 {name=l51 sig_type=std_logic lab=vdd}
@@ -320,5 +320,5 @@ C {devices/lab_pin.sym} 2380 690 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 810 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2380 810 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {four units W=0.5 L=19.7, two high by two wide} 2500 680 0 0 0.2 0.2 {}
-T {L is trimmed from 20 because a two-high stack} 2500 700 0 0 0.2 0.2 {}
-T {carries 1.7 % less than one DAC half unit} 2500 720 0 0 0.2 0.2 {}
+T {L is trimmed from 20 because a two-high stack of} 2500 700 0 0 0.2 0.2 {}
+T {DAC half units carries 1.7 % less than one unit} 2500 720 0 0 0.2 0.2 {}
