@@ -89,6 +89,24 @@ bench/ at the corner named.
   current is now steered to a dump path while tinj is low, and the kick is
   below 0.5 mV.
 
+2.7 tmirror: one-sigma mismatch of 1.11 % (P) and 0.63 % (N)
+  Each half was one device, against a budget of 0.5 %. Each half is now a
+  stack of separate unit instances, eight P and four N, drawn as facing
+  pairs for a common-centroid layout, and the mismatch is 0.30 % on each
+  half (200 samples at tt, tmirror alone).
+
+2.8 tmirror: stacked units 1.7 % (N) and 2.6 % (P) low
+  In the kit's models a two-high stack carries less than one device of
+  twice the length. The unit lengths were trimmed to 19.7 um (N) and
+  19.5 um (P), which leaves every corner within 0.56 % of the reference.
+  Wider N units were tried and rejected: the narrow-width effect moved
+  them by +7.1 % at ss_cold and -4.6 % at ff_hot.
+
+2.9 tmirror: P half 0.64 % high at tt and 0.92 % at ff_hot
+  Its switch and cascode ran at half the reference's current density, so
+  the mirror's drain sat 35 to 40 mV from the reference's. They are now
+  W = 1 and W = 8, as in the reference.
+
 3 Subtractor
 ============
 
