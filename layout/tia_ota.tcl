@@ -12,8 +12,8 @@ namespace eval tia_ota {
     variable yrail  61.4
     variable yq1    38.79
     variable yq2    26.6
-    variable left  -75.5
-    variable right  75.5
+    variable left  -55.5
+    variable right  55.5
     variable top    119.5
 }
 
@@ -154,27 +154,27 @@ proc draw_tia_ota {} {
         prow MAL2 sky130_fd_pr__pfet_01v8  24.0   2.0 2 1 {1}
         prow M7   sky130_fd_pr__pfet_01v8 -38.0  8.75 2 8 {0 2 4 6 8}
         prow M8   sky130_fd_pr__pfet_01v8  38.0  8.75 2 8 {0 2 4 6 8}
-        prow MPD1 sky130_fd_pr__pfet_01v8 -51.0   1.0 0.15 1 {0}
-        prow MI1  sky130_fd_pr__pfet_01v8 -54.5   1.0 0.15 1 {0}
+        prow MPD1 sky130_fd_pr__pfet_01v8  50.5   1.0 0.15 1 {1}
+        prow MI1  sky130_fd_pr__pfet_01v8  54.0   1.0 0.15 1 {0}
 
         # ib along the gate contacts, MB0 as its diode
         set yg [expr {$ysb - 0.32}]
-        rect m1 -48.68 [expr {$yg - 0.115}] 46.995 [expr {$yg + 0.115}]
+        rect m1 -46.995 [expr {$yg - 0.115}] 49.78 [expr {$yg + 0.115}]
         rect m1 -16.115 [expr {$yg}] -15.885 [expr {$ysb + 0.05}]
-        via 1 -50.78 51.5
-        hwire 51.5 -50.78 -48.5
-        vjog -48.5 51.5 $yg
-        stack -48.5 $yg
-        vwire -48.5 0 $yg
+        via 1 50.28 51.5
+        hwire 51.5 50.28 49.6
+        vjog 49.6 51.5 $yg
+        stack 49.6 $yg
+        vwire 49.6 0 $yg
 
         # pd_n on MI1 and MPD1, pd_b out of MI1
-        rect m1 -54.645 [expr {$yg - 0.115}] -50.855 [expr {$yg + 0.115}]
-        stack -53.5 $yg
-        vwire -53.5 0 $yg
-        via 1 -54.28 51.5
-        hwire 51.5 -54.28 -56.5
-        via 2 -56.5 51.5
-        vwire -56.5 16.0 51.5
+        rect m1 50.355 [expr {$yg - 0.115}] 54.145 [expr {$yg + 0.115}]
+        stack 52.5 $yg
+        vwire 52.5 0 $yg
+        via 1 54.22 51.5
+        hwire 51.5 54.22 55.0
+        via 2 55.0 51.5
+        vwire 55.0 16.0 51.5
 
         # drains on metal2 above the gates
         foreach k {1 3 5 7} {
@@ -265,24 +265,24 @@ proc draw_tia_ota {} {
         set yinn [expr {$top / 2.0 - 1.5}]
 
         # inp: Q1 left half and Q2 right half
-        hwire $yt -72.5 -2.58
+        hwire $yt -54.5 -2.58
         vjog 2.58 $yb [expr {$yb - 0.84}]
-        hwire [expr {$yb - 0.84}] -72.5 2.58
-        vwire -72.5 [expr {$yb - 0.84}] $yinp
+        hwire [expr {$yb - 0.84}] -54.5 2.58
+        vwire -54.5 [expr {$yb - 0.84}] $yinp
         foreach y [list $yt [expr {$yb - 0.84}] $yinp] {
-            via 2 -72.5 $y
+            via 2 -54.5 $y
         }
-        hwire $yinp [expr {$left + 0.13}] -72.5
+        hwire $yinp [expr {$left + 0.13}] -54.5
 
         # inn: Q1 right half and Q2 left half
         vjog 2.58 $yt [expr {$yt + 0.84}]
-        hwire [expr {$yt + 0.84}] -71.5 2.58
-        hwire $yb -71.5 -2.58
-        vwire -71.5 $yb [expr {max($yinn, $yt + 0.84)}]
+        hwire [expr {$yt + 0.84}] -53.5 2.58
+        hwire $yb -53.5 -2.58
+        vwire -53.5 $yb [expr {max($yinn, $yt + 0.84)}]
         foreach y [list $yb [expr {$yt + 0.84}] $yinn] {
-            via 2 -71.5 $y
+            via 2 -53.5 $y
         }
-        hwire $yinn [expr {$left + 0.13}] -71.5
+        hwire $yinn [expr {$left + 0.13}] -53.5
 
         # ------------------------------------------------------------
         # first-stage loads, second stages, CMFB loads, pull-downs
@@ -294,7 +294,7 @@ proc draw_tia_ota {} {
         nrow MPD2 sky130_fd_pr__nfet_01v8 -20.0  0.5 0.15 1 {0}
         nrow MPD3 sky130_fd_pr__nfet_01v8 -14.0  0.5 0.15 1 {0}
         nrow MPD4 sky130_fd_pr__nfet_01v8  14.0  0.5 0.15 1 {1}
-        nrow MI2  sky130_fd_pr__nfet_01v8 -52.0  0.5 0.15 1 {0}
+        nrow MI2  sky130_fd_pr__nfet_01v8  52.0  0.5 0.15 1 {1}
         foreach {x l nf} {0.0 4 2  -38.0 1 4  38.0 1 4} {
             ngate $x 10.0 $l $nf
         }
@@ -309,22 +309,23 @@ proc draw_tia_ota {} {
 
         # net7: MCY diode
         rect m1 27.8 6.0 28.405 6.54
-        stack 26.6 6.425
+        via 1 26.6 6.425
+        vjog 26.6 6.425 12.0
 
         # pd_b on the pull-down gates
-        hwire 16.0 -56.5 14.0
-        via 2 -56.5 16.0
+        hwire 16.0 -20.0 55.0
+        via 2 55.0 16.0
         foreach x {-20.0 -14.0 14.0} {
             via 1 $x [expr {$ynb + 0.775}]
             vjog $x [expr {$ynb + 0.775}] 16.0
         }
-        nexit -51.78 -50.45
-        vjog -50.45 [expr {$ynb + 0.13}] 16.0
+        nexit 51.78 50.45
+        vjog 50.45 [expr {$ynb + 0.13}] 16.0
 
         # pd_n on MI2
-        via 1 -52.0 [expr {$ynb + 0.775}]
-        hwire [expr {$ynb + 0.775}] -53.5 -52.0
-        via 2 -53.5 [expr {$ynb + 0.775}]
+        via 1 52.0 [expr {$ynb + 0.775}]
+        hwire [expr {$ynb + 0.775}] 52.0 52.5
+        via 2 52.5 [expr {$ynb + 0.775}]
 
         # first-stage outputs: M3/M4 drains and MPD3/MPD4
         foreach s {-1 1} {
@@ -332,9 +333,9 @@ proc draw_tia_ota {} {
             nexit [expr {$s * 13.78}] [expr {$s * 12.45}]
             vjog [expr {$s * 12.45}] [expr {$ynb + 0.13}] 9.0
             hwire 9.0 [expr {$s * 12.45}] [expr {$s * 4.29}]
-            via 2 [expr {$s * 11.0}] 9.0
-            vwire [expr {$s * 11.0}] 9.0 $yd1
-            via 2 [expr {$s * 11.0}] $yd1
+            via 2 [expr {$s * 9.0}] 9.0
+            vwire [expr {$s * 9.0}] 9.0 $yd1
+            via 2 [expr {$s * 9.0}] $yd1
         }
 
         # second stages: drains and gates
@@ -353,40 +354,64 @@ proc draw_tia_ota {} {
         # ------------------------------------------------------------
         # CMFB pair on its own well
         # ------------------------------------------------------------
-        place MC sky130_fd_pr__pfet_01v8_lvt 24.0 33.0 0 \
+        place MC sky130_fd_pr__pfet_01v8_lvt 46.0 33.0 0 \
             w 3 l 1 nf 2 m 1 viagl 100 viagr 100
-        foreach x {22.14 24.0 25.86} {
+        foreach x {44.14 46.0 47.86} {
             via 1 $x 33.75
         }
-        hwire 33.75 22.14 25.86
+        hwire 33.75 44.14 47.86
 
         # net6 from MTC
-        vwire 16.0 47.5 52.0
-        via 2 16.0 47.5
-        hwire 47.5 16.0 24.0
-        via 2 24.0 47.5
-        vwire 24.0 33.75 47.5
-        via 2 24.0 33.75
+        vwire 16.0 47.8 52.0
+        via 2 16.0 47.8
+        hwire 47.8 16.0 46.0
+        via 2 46.0 47.8
+        vwire 46.0 33.75 47.8
+        via 2 46.0 33.75
 
         # cm and net7 drains down to the bottom row
-        stack 22.71 32.25
-        vwire 22.71 $ycm 32.25
-        stack 22.71 $ycm
-        via 1 25.29 32.25
-        hwire 32.25 25.29 26.6
-        via 2 26.6 32.25
-        vwire 26.6 6.425 32.25
+        stack 44.71 32.25
+        vwire 44.71 15.2 32.25
+        via 2 44.71 15.2
+        hwire 15.2 22.71 44.71
+        vjog 22.71 $ycm 15.2
+        via 1 22.71 $ycm
+        via 1 47.29 32.25
+        hwire 32.25 47.29 48.6
+        via 2 48.6 32.25
+        vwire 48.6 12.0 32.25
+        via 2 48.6 12.0
+        hwire 12.0 26.6 48.6
 
         # net8 on MC1, vcm on MC2
-        via 1 23.355 31.18
-        hwire 31.18 20.5 23.355
-        via 2 20.5 31.18
-        vwire 20.5 31.18 46.5
-        via 2 20.5 46.5
-        hwire 46.5 0.0 20.5
-        via 2 0.0 46.5
-        stack 24.645 31.18
-        vwire 24.645 0 31.18
+        via 1 45.355 31.18
+        hwire 31.18 43.0 45.355
+        via 2 43.0 31.18
+        vwire 43.0 31.18 46.2
+        via 2 43.0 46.2
+        hwire 46.2 -19.4 43.0
+        stack 46.645 31.18
+        vwire 46.645 0 31.18
+
+        # ------------------------------------------------------------
+        # CMFB capacitors beside the quad
+        # ------------------------------------------------------------
+        place CCM1 sky130_fd_pr__cap_mim_m3_1 -19.37 29.9 0 w 15.4 l 15.4
+        place CCM2 sky130_fd_pr__cap_mim_m3_1  19.37 29.9 1 w 15.4 l 15.4
+        foreach s {-1 1} {
+            # bottom plate to net8 from above
+            set x [expr {$s * 19.4}]
+            vwire $x 37.6 46.2
+            via 2 $x 46.2
+            # top plate to the feedback port
+            set x [expr {$s * 14.0}]
+            rect m4 [expr {$x - 0.3}] 37.3 [expr {$x + 0.3}] 39.85
+            via 3 $x 39.6
+            vwire $x 39.6 47.0
+            via 2 $x 47.0
+            hwire 47.0 $x [expr {$s * 1.0}]
+            via 2 [expr {$s * 1.0}] 47.0
+        }
 
         # ------------------------------------------------------------
         # Miller zero resistors
@@ -402,16 +427,16 @@ proc draw_tia_ota {} {
         # ------------------------------------------------------------
         # Miller capacitors, 2 x 2 units each, and the outputs
         # ------------------------------------------------------------
-        place CC1 sky130_fd_pr__cap_mim_m3_1 -47.22 91.6 0 w 24 l 24 nx 2 ny 2
-        place CC2 sky130_fd_pr__cap_mim_m3_1  47.22 91.6 1 w 24 l 24 nx 2 ny 2
+        place CC1 sky130_fd_pr__cap_mim_m3_1 -28.9 91.6 0 w 24 l 24 nx 2 ny 2
+        place CC2 sky130_fd_pr__cap_mim_m3_1  28.9 91.6 1 w 24 l 24 nx 2 ny 2
         foreach s {-1 1} {
             # bottom plates joined between the columns
-            rect m3 [expr {$s * 46.62}] 70.0 [expr {$s * 47.82}] 88.0
-            rect m3 [expr {$s * 46.62}] 95.0 [expr {$s * 47.82}] 113.0
+            rect m3 [expr {$s * 28.3}] 70.0 [expr {$s * 29.5}] 88.0
+            rect m3 [expr {$s * 28.3}] 95.0 [expr {$s * 29.5}] 113.0
             # top plates joined below the capacitor
-            rect m4 [expr {$s * 73.285}] 64.3 [expr {$s * 49.675}] 66.1
-            rect m4 [expr {$s * 46.225}] 64.3 [expr {$s * 22.615}] 66.1
-            rect m4 [expr {$s * 49.675}] 64.3 [expr {$s * 46.225}] 65.6
+            rect m4 [expr {$s * 54.965}] 64.3 [expr {$s * 31.355}] 66.1
+            rect m4 [expr {$s * 27.905}] 64.3 [expr {$s *  4.295}] 66.1
+            rect m4 [expr {$s * 31.355}] 64.3 [expr {$s * 27.905}] 65.6
             # second-stage drains to the top plate
             set x [expr {$s * 36.71}]
             via 2 $x 9.0
@@ -427,13 +452,8 @@ proc draw_tia_ota {} {
         # ------------------------------------------------------------
         # CMFB sense: resistor strings under the Miller capacitors
         # ------------------------------------------------------------
-        place CCM1 sky130_fd_pr__cap_mim_m3_1 -9.0 109.3 0 w 15.4 l 15.4
-        place CCM2 sky130_fd_pr__cap_mim_m3_1  9.0 109.3 1 w 15.4 l 15.4
-        rect m3 -0.4 101.4 0.4 117.2
-        vwire 0.0 46.5 102.0
-
         foreach {name s} {RCM1 -1 RCM2 1} {
-            set xc [expr {$s * 47.22}]
+            set xc [expr {$s * 28.9}]
             place $name sky130_fd_pr__res_high_po_0p69 $xc 91.6 0 \
                 l 40.715 nx 16
             # stripes in series, both ends at the bottom
@@ -451,15 +471,15 @@ proc draw_tia_ota {} {
             set xi [expr {$xc - $s * 8.775}]
             via 1 $xo 69.6
             via 1 $xi 70.9
-            set xf [expr {$s * 19.2}]
+            set xf [expr {$s * 1.0}]
             hwire 70.9 $xi $xf
             via 2 $xf 70.9
-            vwire $xf 70.9 $top
-            via 3 $xf 109.3
-            rect m4 [expr {$s * 19.2}] 109.0 [expr {$s * 17.2}] 109.6
+            vwire $xf 47.0 $top
         }
-        hwire 69.6 -55.995 55.995
+        hwire 69.6 -37.675 37.675
         via 2 0.0 69.6
+        via 2 0.0 46.2
+        vwire 0.0 46.2 69.6
 
         # ------------------------------------------------------------
         # ports
@@ -469,11 +489,11 @@ proc draw_tia_ota {} {
             inn  m2 $left [expr {$yinn - 0.18}] [expr {$left + 0.5}] [expr {$yinn + 0.18}] \
             oa_p m2 [expr {$right - 0.5}] 63.82 $right 64.18 \
             oa_n m2 [expr {$right - 0.5}] 63.02 $right 63.38 \
-            fb_p m3 -19.39 [expr {$top - 0.5}] -19.01 $top \
-            fb_n m3 19.01 [expr {$top - 0.5}] 19.39 $top \
-            vcm  m3 24.455 0 24.835 0.5 \
-            ib   m3 -48.69 0 -48.31 0.5 \
-            pd_n m3 -53.69 0 -53.31 0.5 \
+            fb_p m3 -1.19 [expr {$top - 0.5}] -0.81 $top \
+            fb_n m3 0.81 [expr {$top - 0.5}] 1.19 $top \
+            vcm  m3 46.455 0 46.835 0.5 \
+            ib   m3 49.41 0 49.79 0.5 \
+            pd_n m3 52.31 0 52.69 0.5 \
             vdd  m1 $left [expr {$top - 2.0}] $right $top \
             vss  m1 $left 0 $right 3.6] {
             rect $layer $x1 $y1 $x2 $y2
