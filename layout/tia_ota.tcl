@@ -417,7 +417,9 @@ proc draw_tia_ota {} {
         # Miller zero resistors
         # ------------------------------------------------------------
         foreach {name x} {RZ1 -30.0 RZ2 30.0} {
-            place $name sky130_fd_pr__res_high_po_1p41 $x 33.0 0 l 9.89 nx 1
+            place $name sky130_fd_pr__res_high_po_1p41 $x 33.0 0 \
+                l 9.89 nx 1 viagb 100
+            rect m1 [expr {$x - 0.3}] 3.5 [expr {$x + 0.3}] 25.4
             via 1 $x 39.6
             vjog $x 39.6 $yd1
             stack $x 27.1
@@ -455,7 +457,7 @@ proc draw_tia_ota {} {
         foreach {name s} {RCM1 -1 RCM2 1} {
             set xc [expr {$s * 28.9}]
             place $name sky130_fd_pr__res_high_po_0p69 $xc 91.6 0 \
-                l 40.715 nx 16
+                l 40.715 nx 16 viagb 100
             # stripes in series, both ends at the bottom
             for {set k 0} {$k < 15} {incr k} {
                 set x1 [expr {$xc + ($k - 7.5) * 1.17}]
@@ -475,6 +477,14 @@ proc draw_tia_ota {} {
             hwire 70.9 $xi $xf
             via 2 $xf 70.9
             vwire $xf 47.0 $top
+            # guard ring down to vss beside the Miller capacitor
+            set xr [expr {$s * 41.5}]
+            via 1 [expr {$s * 38.3}] 68.6
+            hwire 68.6 [expr {$s * 38.3}] $xr
+            vjog $xr 65.0 68.6
+            via 2 $xr 65.0
+            vwire $xr 1.8 65.0
+            stack $xr 1.8
         }
         hwire 69.6 -37.675 37.675
         via 2 0.0 69.6
