@@ -6,7 +6,6 @@
 # rows, tracks and outline
 # ------------------------------------------------------------
 namespace eval tia_ota {
-    # rows and tracks
     variable ynb    4.0
     variable ysb    51.0
     variable yrail  61.4
@@ -165,12 +164,12 @@ proc draw_tia_ota {} {
         hwire 51.5 50.28 49.6
         vjog 49.6 51.5 $yg
         stack 49.6 $yg
-        vwire 49.6 0 $yg
+        vwire 49.6 0.19 $yg
 
         # pd_n on MI1 and MPD1, pd_b out of MI1
         rect m1 50.355 [expr {$yg - 0.115}] 54.145 [expr {$yg + 0.115}]
         stack 52.5 $yg
-        vwire 52.5 0 $yg
+        vwire 52.5 0.19 $yg
         via 1 54.22 51.5
         hwire 51.5 54.22 55.0
         via 2 55.0 51.5
@@ -391,7 +390,7 @@ proc draw_tia_ota {} {
         via 2 43.0 46.2
         hwire 46.2 -19.4 43.0
         stack 46.645 31.18
-        vwire 46.645 0 31.18
+        vwire 46.645 0.19 31.18
 
         # ------------------------------------------------------------
         # CMFB capacitors beside the quad
@@ -417,6 +416,8 @@ proc draw_tia_ota {} {
         # Miller zero resistors
         # ------------------------------------------------------------
         foreach {name x} {RZ1 -30.0 RZ2 30.0} {
+            # Drawn at the schematic's l: this kit's extraction adds
+            # nothing to the drawn length.
             place $name sky130_fd_pr__res_high_po_1p41 $x 33.0 0 \
                 l 9.89 nx 1 viagb 100
             rect m1 [expr {$x - 0.3}] 3.5 [expr {$x + 0.3}] 25.4
@@ -448,8 +449,8 @@ proc draw_tia_ota {} {
         }
         via 2 -36.71 64.0
         hwire 64.0 -36.71 [expr {$right - 0.13}]
-        via 2 36.71 63.2
-        hwire 63.2 36.71 [expr {$right - 0.13}]
+        via 2 36.71 59.5
+        hwire 59.5 36.71 [expr {$right - 0.13}]
 
         # ------------------------------------------------------------
         # CMFB sense: resistor strings under the Miller capacitors
@@ -476,7 +477,9 @@ proc draw_tia_ota {} {
             set xf [expr {$s * 1.0}]
             hwire 70.9 $xi $xf
             via 2 $xf 70.9
-            vwire $xf 47.0 $top
+            vwire $xf 47.0 118.2
+            rect m3 $xf 118.01 [expr {$s * 10.19}] 118.39
+            rect m3 [expr {$s * 9.81}] 118.01 [expr {$s * 10.19}] $top
             # guard ring down to vss beside the Miller capacitor
             set xr [expr {$s * 41.5}]
             via 1 [expr {$s * 38.3}] 68.6
@@ -498,9 +501,9 @@ proc draw_tia_ota {} {
             inp  m2 $left [expr {$yinp - 0.18}] [expr {$left + 0.5}] [expr {$yinp + 0.18}] \
             inn  m2 $left [expr {$yinn - 0.18}] [expr {$left + 0.5}] [expr {$yinn + 0.18}] \
             oa_p m2 [expr {$right - 0.5}] 63.82 $right 64.18 \
-            oa_n m2 [expr {$right - 0.5}] 63.02 $right 63.38 \
-            fb_p m3 -1.19 [expr {$top - 0.5}] -0.81 $top \
-            fb_n m3 0.81 [expr {$top - 0.5}] 1.19 $top \
+            oa_n m2 [expr {$right - 0.5}] 59.32 $right 59.68 \
+            fb_p m3 -10.19 [expr {$top - 0.5}] -9.81 $top \
+            fb_n m3 9.81 [expr {$top - 0.5}] 10.19 $top \
             vcm  m3 46.455 0 46.835 0.5 \
             ib   m3 49.41 0 49.79 0.5 \
             pd_n m3 52.31 0 52.69 0.5 \
