@@ -143,78 +143,89 @@ N 2360 790 2360 460 {}
 N 1700 850 1700 1000 {}
 N 2060 850 2060 1000 {}
 N 2360 850 2360 1000 {}
-N 2800 50 2800 0 {}
-N 2800 110 2800 300 {}
-N 2800 300 2800 400 {}
-N 2800 400 2800 490 {}
-N 2800 550 2800 1000 {}
-N 2960 730 2960 400 {}
-N 2960 400 2800 400 {}
-N 2960 790 2960 1000 {}
-N 3140 80 3140 300 {}
-N 3140 300 3140 760 {}
-N 2800 300 3140 300 {}
-N 3180 50 3180 0 {}
-N 3180 790 3180 1000 {}
-N 3180 110 3180 400 {}
-N 3180 400 3180 730 {}
-N 3420 50 3420 0 {}
-N 3420 790 3420 1000 {}
-N 3380 80 3380 400 {}
-N 3380 400 3380 760 {}
-N 3180 400 3280 400 {}
-N 3280 400 3380 400 {}
-N 3280 400 3280 460 {}
-N 3420 110 3420 400 {}
-N 3420 400 3420 730 {}
-N 3420 400 3520 400 {}
-N 3600 50 3600 0 {}
-N 3600 110 3600 300 {}
-N 3600 300 3600 400 {}
-N 3600 400 3600 490 {}
-N 3600 550 3600 1000 {}
-N 3760 730 3760 400 {}
-N 3760 400 3600 400 {}
-N 3760 790 3760 1000 {}
-N 3940 80 3940 300 {}
-N 3940 300 3600 300 {}
-N 3980 50 3980 0 {}
-N 3980 790 3980 1000 {}
-N 3980 110 3980 400 {}
-N 3980 400 3980 730 {}
-N 4220 50 4220 0 {}
-N 4220 790 4220 1000 {}
-N 4180 80 4180 400 {}
-N 4180 400 4180 760 {}
-N 3980 400 4080 400 {}
-N 4080 400 4180 400 {}
-N 4080 400 4080 460 {}
-N 4220 110 4220 400 {}
-N 4220 400 4220 730 {}
-N 4220 400 4320 400 {}
-N 4400 50 4400 0 {}
-N 4400 110 4400 300 {}
-N 4400 300 4400 400 {}
-N 4400 400 4400 490 {}
-N 4400 550 4400 1000 {}
-N 4560 730 4560 400 {}
-N 4560 400 4400 400 {}
-N 4560 790 4560 1000 {}
-N 4740 80 4740 300 {}
-N 4740 300 4400 300 {}
-N 4780 50 4780 0 {}
-N 4780 790 4780 1000 {}
-N 4780 110 4780 400 {}
-N 4780 400 4780 730 {}
-N 5020 50 5020 0 {}
-N 5020 790 5020 1000 {}
-N 4980 80 4980 400 {}
-N 4980 400 4980 760 {}
-N 4780 400 4880 400 {}
-N 4880 400 4980 400 {}
-N 5020 110 5020 400 {}
-N 5020 400 5020 730 {}
-N 5020 400 5120 400 {}
+N 2700 50 2700 0 {}
+N 2700 790 2700 1000 {}
+N 2900 50 2900 0 {}
+N 2660 80 2660 150 {}
+N 2660 150 2700 150 {}
+N 2700 110 2700 150 {}
+N 2700 150 2700 400 {}
+N 2700 400 2700 730 {}
+N 2900 110 2900 150 {}
+N 2900 150 2700 150 {}
+N 2700 400 2760 400 {}
+N 3100 50 3100 0 {}
+N 3100 110 3100 300 {}
+N 3100 300 3100 400 {}
+N 3100 400 3100 490 {}
+N 3100 550 3100 1000 {}
+N 3260 730 3260 400 {}
+N 3260 400 3100 400 {}
+N 3260 790 3260 1000 {}
+N 3440 80 3440 300 {}
+N 3440 300 3440 760 {}
+N 3100 300 3440 300 {}
+N 3480 50 3480 0 {}
+N 3480 790 3480 1000 {}
+N 3480 110 3480 400 {}
+N 3480 400 3480 730 {}
+N 3720 50 3720 0 {}
+N 3720 790 3720 1000 {}
+N 3680 80 3680 400 {}
+N 3680 400 3680 760 {}
+N 3480 400 3580 400 {}
+N 3580 400 3680 400 {}
+N 3580 400 3580 460 {}
+N 3720 110 3720 400 {}
+N 3720 400 3720 730 {}
+N 3720 400 3820 400 {}
+N 3900 50 3900 0 {}
+N 3900 110 3900 300 {}
+N 3900 300 3900 400 {}
+N 3900 400 3900 490 {}
+N 3900 550 3900 1000 {}
+N 4060 730 4060 400 {}
+N 4060 400 3900 400 {}
+N 4060 790 4060 1000 {}
+N 4240 80 4240 300 {}
+N 4240 300 3900 300 {}
+N 4280 50 4280 0 {}
+N 4280 790 4280 1000 {}
+N 4280 110 4280 400 {}
+N 4280 400 4280 730 {}
+N 4520 50 4520 0 {}
+N 4520 790 4520 1000 {}
+N 4480 80 4480 400 {}
+N 4480 400 4480 760 {}
+N 4280 400 4380 400 {}
+N 4380 400 4480 400 {}
+N 4380 400 4380 460 {}
+N 4520 110 4520 400 {}
+N 4520 400 4520 730 {}
+N 4520 400 4620 400 {}
+N 4700 50 4700 0 {}
+N 4700 110 4700 300 {}
+N 4700 300 4700 400 {}
+N 4700 400 4700 490 {}
+N 4700 550 4700 1000 {}
+N 4860 730 4860 400 {}
+N 4860 400 4700 400 {}
+N 4860 790 4860 1000 {}
+N 5040 80 5040 300 {}
+N 5040 300 4700 300 {}
+N 5080 50 5080 0 {}
+N 5080 790 5080 1000 {}
+N 5080 110 5080 400 {}
+N 5080 400 5080 730 {}
+N 5320 50 5320 0 {}
+N 5320 790 5320 1000 {}
+N 5280 80 5280 400 {}
+N 5280 400 5280 760 {}
+N 5080 400 5180 400 {}
+N 5180 400 5280 400 {}
+N 5320 110 5320 400 {}
+N 5320 400 5320 730 {}
+N 5320 400 5420 400 {}
 N -1600 0 -1400 0 {}
 N -1400 0 -1200 0 {}
 N -1200 0 -900 0 {}
@@ -224,15 +235,17 @@ N 200 0 360 0 {}
 N 360 0 1640 0 {}
 N 1640 0 1880 0 {}
 N 1880 0 2240 0 {}
-N 2240 0 2800 0 {}
-N 2800 0 3180 0 {}
-N 3180 0 3420 0 {}
-N 3420 0 3600 0 {}
-N 3600 0 3980 0 {}
-N 3980 0 4220 0 {}
-N 4220 0 4400 0 {}
-N 4400 0 4780 0 {}
-N 4780 0 5020 0 {}
+N 2240 0 2700 0 {}
+N 2700 0 2900 0 {}
+N 2900 0 3100 0 {}
+N 3100 0 3480 0 {}
+N 3480 0 3720 0 {}
+N 3720 0 3900 0 {}
+N 3900 0 4280 0 {}
+N 4280 0 4520 0 {}
+N 4520 0 4700 0 {}
+N 4700 0 5080 0 {}
+N 5080 0 5320 0 {}
 N -1600 1000 -1400 1000 {}
 N -1400 1000 -1200 1000 {}
 N -1200 1000 -900 1000 {}
@@ -250,18 +263,19 @@ N 1700 1000 1880 1000 {}
 N 1880 1000 2060 1000 {}
 N 2060 1000 2240 1000 {}
 N 2240 1000 2360 1000 {}
-N 2360 1000 2800 1000 {}
-N 2800 1000 2960 1000 {}
-N 2960 1000 3180 1000 {}
-N 3180 1000 3420 1000 {}
-N 3420 1000 3600 1000 {}
-N 3600 1000 3760 1000 {}
-N 3760 1000 3980 1000 {}
-N 3980 1000 4220 1000 {}
-N 4220 1000 4400 1000 {}
-N 4400 1000 4560 1000 {}
-N 4560 1000 4780 1000 {}
-N 4780 1000 5020 1000 {}
+N 2360 1000 2700 1000 {}
+N 2700 1000 3100 1000 {}
+N 3100 1000 3260 1000 {}
+N 3260 1000 3480 1000 {}
+N 3480 1000 3720 1000 {}
+N 3720 1000 3900 1000 {}
+N 3900 1000 4060 1000 {}
+N 4060 1000 4280 1000 {}
+N 4280 1000 4520 1000 {}
+N 4520 1000 4700 1000 {}
+N 4700 1000 4860 1000 {}
+N 4860 1000 5080 1000 {}
+N 5080 1000 5320 1000 {}
 C {ipin.sym} -1600 400 0 0 {name=p_pd_n lab=pd_n}
 C {sky130_fd_pr/pfet_01v8.sym} -1420 80 0 0 {name=MPPD1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1420 760 0 0 {name=MNPD1 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -398,95 +412,110 @@ T {2x MR4,
 sinks 2 uA} 2270 560 0 0 0.2 0.2 {}
 T {Pull-downs asleep: gp is held low so that the MR4 drain junction never forward biases.} 1780 1020 0 0 0.2 0.2 {}
 T {vcm buffer, class AB} 1600 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2780 80 0 0 {name=MTI1 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 520 0 0 {name=CT1 model=cap_mim_m3_1 W=17.7 L=17.7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 760 0 0 {name=MTR1 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2760 80 0 0 {name=l51 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 2920 760 0 0 {name=l52 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 2800 80 0 1 {name=l53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2960 760 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3160 80 0 0 {name=MPTA1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3160 760 0 0 {name=MNTA1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2680 80 0 0 {name=MTP W=4 L=16 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 760 0 0 {name=MTN W=4 L=16 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 80 0 1 {name=MPPT W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2760 400 0 1 {name=l51 sig_type=std_logic lab=pt}
+C {lab_pin.sym} 2660 760 0 0 {name=l52 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2940 80 0 1 {name=l53 sig_type=std_logic lab=pdi}
+C {lab_pin.sym} 2700 80 0 1 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2700 760 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2900 80 0 0 {name=l56 sig_type=std_logic lab=vdd}
+T {the gate charge of
+MTI2 and MTI3 leaving
+saturation lands on
+pt, not on pb} 2500 140 0 0 0.2 0.2 {}
+T {0.23 uA} 2730 810 0 0 0.2 0.2 {}
+T {timer mirror} 2640 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3080 80 0 0 {name=MTI1 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 520 0 0 {name=CT1 model=cap_mim_m3_1 W=17.7 L=17.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 760 0 0 {name=MTR1 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3060 80 0 0 {name=l57 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 3220 760 0 0 {name=l58 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 3100 80 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3260 760 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3460 80 0 0 {name=MPTA1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3460 760 0 0 {name=MNTA1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {long L limits
-crowbar current} 3210 130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3180 80 0 1 {name=l55 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3180 760 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 80 0 0 {name=MPTB1 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 760 0 0 {name=MNTB1 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3280 460 0 1 {name=l57 sig_type=std_logic lab=r1}
-C {opin.sym} 3520 400 0 0 {name=p_rdy lab=rdy}
-C {lab_pin.sym} 3420 80 0 1 {name=l58 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3420 760 0 1 {name=l59 sig_type=std_logic lab=vss}
+crowbar current} 3510 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3480 80 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3480 760 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 80 0 0 {name=MPTB1 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 760 0 0 {name=MNTB1 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3580 460 0 1 {name=l63 sig_type=std_logic lab=r1}
+C {opin.sym} 3820 400 0 0 {name=p_rdy lab=rdy}
+C {lab_pin.sym} 3720 80 0 1 {name=l64 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3720 760 0 1 {name=l65 sig_type=std_logic lab=vss}
 T {L 0.35 keeps
-leakage low} 3450 130 0 0 0.2 0.2 {}
-T {rdy delay} 2820 600 0 0 0.2 0.2 {}
+leakage low} 3750 130 0 0 0.2 0.2 {}
+T {rdy delay} 3120 600 0 0 0.2 0.2 {}
 T {long L, small
-current for CT1} 2830 130 0 0 0.2 0.2 {}
-T {empties CT1} 2990 810 0 0 0.2 0.2 {}
-T {timer 1: rdy} 2760 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3580 80 0 0 {name=MTI2 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 520 0 0 {name=CT2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3740 760 0 0 {name=MTR2 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3560 80 0 0 {name=l60 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 3720 760 0 0 {name=l61 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 3600 80 0 1 {name=l62 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3760 760 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3960 80 0 0 {name=MPTA2 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3960 760 0 0 {name=MNTA2 W=0.5 L=4 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3940 760 0 0 {name=l64 sig_type=std_logic lab=nb}
-T {trips at vdd - Vsg,
+current for CT1} 3130 130 0 0 0.2 0.2 {}
+T {empties CT1} 3290 810 0 0 0.2 0.2 {}
+T {timer 1: rdy} 3060 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3880 80 0 0 {name=MTI2 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 520 0 0 {name=CT2 model=cap_mim_m3_1 W=11.15 L=11.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4040 760 0 0 {name=MTR2 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3860 80 0 0 {name=l66 sig_type=std_logic lab=pt}
+C {lab_pin.sym} 4020 760 0 0 {name=l67 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 3900 80 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4060 760 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4260 80 0 0 {name=MPTA2 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4260 760 0 0 {name=MNTA2 W=0.5 L=4 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4240 760 0 0 {name=l70 sig_type=std_logic lab=nb}
+T {lvt, trips at vdd - Vsg:
 low at ss_cold and
 high at ff_hot, to
 offset the spread of
-the current and CT2} 4010 130 0 0 0.2 0.2 {}
-T {0.12 uA load} 4010 810 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3980 80 0 1 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3980 760 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 80 0 0 {name=MPTB2 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 760 0 0 {name=MNTB2 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4080 460 0 1 {name=l67 sig_type=std_logic lab=r2}
-C {opin.sym} 4320 400 0 0 {name=p_trimmed lab=trimmed}
-C {lab_pin.sym} 4220 80 0 1 {name=l68 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4220 760 0 1 {name=l69 sig_type=std_logic lab=vss}
+the current and CT2} 4310 130 0 0 0.2 0.2 {}
+T {0.12 uA load} 4310 810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4280 80 0 1 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4280 760 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 80 0 0 {name=MPTB2 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 760 0 0 {name=MNTB2 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4380 460 0 1 {name=l73 sig_type=std_logic lab=r2}
+C {opin.sym} 4620 400 0 0 {name=p_trimmed lab=trimmed}
+C {lab_pin.sym} 4520 80 0 1 {name=l74 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4520 760 0 1 {name=l75 sig_type=std_logic lab=vss}
 T {L 0.35 keeps
-leakage low} 4250 130 0 0 0.2 0.2 {}
+leakage low} 4550 130 0 0 0.2 0.2 {}
 T {servo interval
-after rdy} 3620 600 0 0 0.2 0.2 {}
+after rdy} 3920 600 0 0 0.2 0.2 {}
 T {long L, small
-current for CT2} 3630 130 0 0 0.2 0.2 {}
-T {empties CT2} 3790 810 0 0 0.2 0.2 {}
-T {timer 2: trimmed} 3560 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4380 80 0 0 {name=MTI3 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 520 0 0 {name=CT3 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4540 760 0 0 {name=MTR3 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4360 80 0 0 {name=l70 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 4520 760 0 0 {name=l71 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 4400 80 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4560 760 0 1 {name=l73 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4760 80 0 0 {name=MPTA3 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4760 760 0 0 {name=MNTA3 W=0.5 L=4 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4740 760 0 0 {name=l74 sig_type=std_logic lab=nb}
-T {trips at vdd - Vsg,
+current for CT2} 3930 130 0 0 0.2 0.2 {}
+T {empties CT2} 4090 810 0 0 0.2 0.2 {}
+T {timer 2: trimmed} 3860 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4680 80 0 0 {name=MTI3 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 520 0 0 {name=CT3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4840 760 0 0 {name=MTR3 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4660 80 0 0 {name=l76 sig_type=std_logic lab=pt}
+C {lab_pin.sym} 4820 760 0 0 {name=l77 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 4700 80 0 1 {name=l78 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4860 760 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5060 80 0 0 {name=MPTA3 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5060 760 0 0 {name=MNTA3 W=0.5 L=4 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5040 760 0 0 {name=l80 sig_type=std_logic lab=nb}
+T {lvt, trips at vdd - Vsg:
 low at ss_cold and
 high at ff_hot, to
 offset the spread of
-the current and CT3} 4810 130 0 0 0.2 0.2 {}
-T {0.12 uA load} 4810 810 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4780 80 0 1 {name=l75 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4780 760 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 5000 80 0 0 {name=MPTB3 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 760 0 0 {name=MNTB3 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {opin.sym} 5120 400 0 0 {name=p_run lab=run}
-C {lab_pin.sym} 5020 80 0 1 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 5020 760 0 1 {name=l78 sig_type=std_logic lab=vss}
+the current and CT3} 5110 130 0 0 0.2 0.2 {}
+T {0.12 uA load} 5110 810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5080 80 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5080 760 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 80 0 0 {name=MPTB3 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5300 760 0 0 {name=MNTB3 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {opin.sym} 5420 400 0 0 {name=p_run lab=run}
+C {lab_pin.sym} 5320 80 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5320 760 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {L 0.35 keeps
-leakage low} 5050 130 0 0 0.2 0.2 {}
+leakage low} 5350 130 0 0 0.2 0.2 {}
 T {reset interval
-after trimmed} 4420 600 0 0 0.2 0.2 {}
+after trimmed} 4720 600 0 0 0.2 0.2 {}
 T {long L, small
-current for CT3} 4430 130 0 0 0.2 0.2 {}
-T {empties CT3} 4590 810 0 0 0.2 0.2 {}
-T {timer 3: run} 4360 -120 0 0 0.3 0.3 {}
+current for CT3} 4730 130 0 0 0.2 0.2 {}
+T {empties CT3} 4890 810 0 0 0.2 0.2 {}
+T {timer 3: run} 4660 -120 0 0 0.3 0.3 {}
 C {iopin.sym} -1600 0 0 1 {name=p_vdd lab=vdd}
 C {iopin.sym} -1600 1000 0 1 {name=p_vss lab=vss}
 T {bias.sch  beta multiplier, vcm buffer and wake timers} -1600 -300 0 0 0.6 0.6 {}
