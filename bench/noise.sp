@@ -49,6 +49,13 @@ rq0 xdut.xtop.xcore.xdac.q0 s_q0 100 noisy=0
 rr1 xdut.xtop.xcore.xfb.q1 0 100 noisy=0
 rr0 xdut.xtop.xcore.xfb.q0 0 100 noisy=0
 
+* The wake timers' outputs are tied high the same way: without the ties
+* the held-state operating point fails gmin stepping and the transient
+* fallback lands with the outputs at the rails.
+rtr xdut.xtop.rdy vdd 100 noisy=0
+rtt xdut.xtop.trimmed vdd 100 noisy=0
+rtn xdut.xtop.run vdd 100 noisy=0
+
 * The default gmin of 1 pS across each junction would pull a held line
 * through its tie by millivolts.
 .option gmin=1e-15

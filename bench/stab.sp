@@ -66,6 +66,11 @@ xc1 code1 level high=0
 xc0 code0 level high=0
 xoff test_en tinj tcode3 tcode2 tcode1 tcode0 test_off
 
+* The range flip-flops hold no state in an operating point, so each
+* output is tied through a noiseless 100 Ohm to its rng level.
+rq1 xdut.xcore.xfb.q1 s_r1 100 noisy=0
+rq0 xdut.xcore.xfb.q0 s_r0 100 noisy=0
+
 * DC path for the red subtractor's summing nodes, which only capacitors
 * reach while it subtracts; far below the loop's crossover
 rdcp xdut.xsubr.xp outr_n 1e13 noisy=0
