@@ -56,6 +56,35 @@ bench/ at the corner named.
   The default relative tolerance was too coarse for a 2 % band. The bench
   sets reltol = 1e-4.
 
+1.10 bias: 118 nA drawn asleep at ff_hot
+  Minimum-length pfet_01v8 devices that are off while asleep leak about
+  29 nA each at 70 C. They are now L = 0.35, and the bias draws 0.43 nA
+  asleep at ff_hot (startup bench).
+
+1.11 tia_fb: 338 nA of static current at ff_hot
+  The same leakage, in the range logic's minimum-length pfets. They are
+  now L = 0.35 (0.22 nA).
+
+1.12 bias: servo interval of 1.58 us at ff_hot and 2.61 us at ss_cold
+  The timer copied for the servo interval tripped near vdd/2, and its
+  charging current (proportional to T/R) and the MIM corner spread its
+  delay by 1.65 times. Each of the two later timers now detects its ramp
+  with an lvt pfet against a small sink, which trips at vdd - Vsg, low at
+  ss_cold and high at ff_hot, and runs from a mirror of its own. The
+  interval is now 2.35, 2.19 and 1.90 us at ss_cold, tt and ff_hot. A
+  standard pfet detector was tried first and followed the supply
+  (1.74 to 2.57 us from 1.62 to 1.98 V at tt).
+
+1.13 bias: bias current dipped 1.9 % during the timer ramps
+  The timers' charging devices drew gate charge from the bias mirror as
+  they left saturation, and one mismatch sample took 7.06 us to start.
+  The timers now have their own mirror.
+
+1.14 tia_fb: range switches added 1.05 % to Rf at ss_cold
+  Body effect at the 0.75 V input level left the transmission gates
+  nearly off. Each switch is now one lvt nfet (W = 13, 32 and 64), which
+  adds 0.14 % at ss_cold.
+
 2 DAC and test mirror
 =====================
 
@@ -179,3 +208,14 @@ bench/ at the corner named.
   steady output for its whole window, and the settling measurement raised
   an error, so the row printed no value. Such a wake now counts as its
   whole window (60 us, a lower bound) and is flagged unsettled_NAME.
+
+4.10 stab: ranges measured in the wrong order
+  With the range captured by flip-flops, static rng levels with ref high
+  no longer select a range in an operating point. The bench ties each
+  flip-flop output to its rng level through a noiseless 100 Ohm.
+
+4.11 noise: 24.7 pA/rtHz from an operating point at the rails
+  With the new wake timers the held-state operating point failed gmin
+  stepping, and the transient fallback settled with the outputs at the
+  rails. The bench ties rdy, trimmed and run high through noiseless
+  100 Ohm, and reads 1.24 pA/rtHz at tt again.
