@@ -5,7 +5,8 @@
 PDK        ?= sky130A
 CONFIG     := signoff/puffin.toml
 CELLS      := tia_ota tia_fb idac tmirror cds_sc fc_ota bias
-NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+CORE_CELLS := tia_ota tia_fb idac
+NETLISTS   := $(CELLS:%=build/xschem/%.spice) build/core/tia_core.spice
 PYTHON     ?= python3
 SIGNOFF    ?= signoff
 
@@ -14,7 +15,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem --rcfile design/xschemrc -n -s -q -x \
                --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all kit netlists rtl typ corners mc tester test unit clean
+.PHONY: all kit netlists rtl typ corners mc tester crossings test unit clean
 
 all: netlists rtl
 
@@ -36,6 +37,11 @@ build/xschem/%.spice: design/%.sch design/%.sym design/xschemrc | kit
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+# the core's schematic for LVS: its level and its three leaf cells
+build/core/tia_core.spice: design/tia_core.spice $(CORE_CELLS:%=build/xschem/%.spice)
+	@mkdir -p build/core
+	cat $^ > $@
 
 # ------------------------------------------------------------
 # sequencer for d_cosim
@@ -60,6 +66,10 @@ mc: netlists rtl
 
 tester: netlists rtl
 	$(SIGNOFF) sim $(CONFIG) tester
+
+# each block's shortest bench at the crossing corners, outside CI
+crossings: netlists rtl
+	$(PYTHON) tools/crossings.py --signoff $(SIGNOFF)
 
 # ------------------------------------------------------------
 # tests: sign-off of every configuration, then the project's own
