@@ -1,0 +1,492 @@
+# ------------------------------------------------------------
+# idac.tcl  layout of the 4-bit steered current DAC
+# ------------------------------------------------------------
+
+# ------------------------------------------------------------
+# rows, tracks and outline
+# ------------------------------------------------------------
+namespace eval idac {
+    variable right  150.0
+    variable top    190.0
+    variable xc      75.0
+    variable yn      80.0
+    variable ync    101.5
+    variable ysw    110.3
+    variable yc     113.3
+    variable yswp   116.3
+    variable ypc    128.2
+    variable ype    135.9
+    variable yp     166.3
+    variable pitch    7.5
+
+    # first track above the N array and below the P array
+    variable ytn     91.0
+    variable ytp    138.6
+
+    # array slots by row (1 to 10) on sides A and B; the slots of one
+    # bit are point-symmetric about the array's centre (s for XMpsink or
+    # XMpref, r for XMnref or a P dummy)
+    variable slots
+    set slots(n) {
+        {u5  u13} {s   u11} {u3  u9}  {u7  s}   {u0  u1}
+        {u2  r}   {s   u8}  {u10 u4}  {u12 s}   {u14 u6}
+    }
+    set slots(p) {
+        {s   s}   {u3  u7}  {u9  u5}  {u11 u13} {u1  u0}
+        {r   u2}  {u14 u12} {u6  u10} {u8  u4}  {s   s}
+    }
+
+    # unit in each column, left to right; units whose slots exit on
+    # the left take the left columns
+    variable columns
+    set columns(n) {5 3 7 0 2 10 12 14 6 4 8 1 9 11 13}
+    set columns(p) {3 9 11 1 14 6 8 7 5 13 0 2 12 10 4}
+}
+
+# ------------------------------------------------------------
+# drawing helpers
+# ------------------------------------------------------------
+proc idac::um {value} {
+    return [format %.3fum $value]
+}
+
+proc idac::rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# via of one level, centred on a point
+proc idac::via {level x y} {
+    set half [dict get {1 0.13 2 0.14 3 0.16} $level]
+    box [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
+        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    sky130::via${level}_draw
+}
+
+# metal1 up to metal3 at one point
+proc idac::stack {x y} {
+    via 1 $x $y
+    via 2 $x $y
+}
+
+# metal2 and metal3 wires of the usual widths
+proc idac::hwire {layer y x1 x2} {
+    lassign [expr {$layer eq "m2" ? {0.13 0.18} : {0.19 0.19}}] dx dy
+    rect $layer [expr {min($x1, $x2) - $dx}] [expr {$y - $dy}] \
+                [expr {max($x1, $x2) + $dx}] [expr {$y + $dy}]
+}
+
+proc idac::vwire {layer x y1 y2} {
+    lassign [expr {$layer eq "m2" ? {0.13 0.18} : {0.19 0.19}}] dx dy
+    rect $layer [expr {$x - $dx}] [expr {min($y1, $y2) - $dy}] \
+                [expr {$x + $dx}] [expr {max($y1, $y2) + $dy}]
+}
+
+# via1 with its enclosures stretched along y, for close stripes
+proc idac::vvia {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+# kit device centred on a point
+proc idac::place {name model x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$model $name {*}$args
+    select cell $name
+    set width  [magic::i2u [box width]]
+    set height [magic::i2u [box height]]
+    move to [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]]
+    select clear
+}
+
+# ------------------------------------------------------------
+# matched arrays: twelve rows of six long fingers
+# ------------------------------------------------------------
+# Fingers 1-2 (side A) and 3-4 (side B) of rows 1 to 10 share a drain
+# stripe; the end fingers and rows 0 and 11 are dummies on the rail.
+proc idac::array {half} {
+    variable xc
+    variable slots
+    variable yn
+    variable yp
+    if {$half eq "n"} {
+        set model sky130_fd_pr__nfet_01v8
+        lassign {0.5 20 0.16 1.59} w l g0 rp
+        set y0 $yn
+    } else {
+        set model sky130_fd_pr__pfet_01v8_lvt
+        lassign {2 10 0.205 3.18} w l g0 rp
+        set y0 $yp
+    }
+    set fp [expr {$l + 0.29}]
+    for {set k 0} {$k <= 6} {incr k} {
+        set x($k) [expr {$xc + ($k - 3) * $fp}]
+    }
+
+    # The P array is two blocks of six rows, so that no P diffusion is
+    # more than 15 um from an N tap.
+    if {$half eq "n"} {
+        place XMnarr $model $xc $y0 w $w l $l nf 6 m 12 viagb 100 viagt 100
+        for {set r 0} {$r < 12} {incr r} {
+            set y($r) [expr {$y0 + ($r - 5.5) * $rp}]
+        }
+    } else {
+        set dy [expr {3.0 * $rp + 0.505}]
+        place XMparr0 $model $xc [expr {$y0 - $dy}] w $w l $l nf 6 m 6 viagb 100
+        place XMparr1 $model $xc [expr {$y0 + $dy}] w $w l $l nf 6 m 6 viagt 100
+        for {set r 0} {$r < 12} {incr r} {
+            set y($r) [expr {$y0 + ($r < 6 ? -$dy : $dy) + (($r % 6) - 2.5) * $rp}]
+        }
+    }
+    set s1 [expr {$w / 2.0 + $g0}]
+    set s2 [expr {$s1 + 0.23}]
+
+    # finger kinds: a on the held line, g on the reference's own gate
+    # (XMnref on tn, XMpref on tp), d for a dummy
+    set gate [expr {$half eq "n" ? "r" : "s"}]
+    for {set r 0} {$r < 12} {incr r} {
+        for {set j 0} {$j < 6} {incr j} {
+            set kind($r,$j) d
+        }
+        if {$r == 0 || $r == 11} continue
+        foreach side {0 1} {
+            set net [lindex $slots($half) [expr {$r - 1}] $side]
+            if {$half eq "p" && $net eq "r"} continue
+            set kind($r,[expr {1 + 2 * $side}]) [expr {$net eq $gate ? "g" : "a"}]
+            set kind($r,[expr {2 + 2 * $side}]) [expr {$net eq $gate ? "g" : "a"}]
+        }
+    }
+
+    # Top gate strips are joined across stripes and to the bottom strips
+    # of the next row; joining both would close small holes in metal1.
+    for {set r 0} {$r < 12} {incr r} {
+        for {set k 1} {$k <= 5} {incr k} {
+            if {$kind($r,[expr {$k - 1}]) ne $kind($r,$k)} continue
+            rect m1 [expr {$x($k) - 0.2}] [expr {$y($r) + $s1}] \
+                    [expr {$x($k) + 0.2}] [expr {$y($r) + $s2}]
+        }
+        if {$r == 11} continue
+        for {set j 0} {$j < 6} {incr j} {
+            if {$kind($r,$j) ne $kind([expr {$r + 1}],$j)} continue
+            rect m1 [expr {$x($j) + 0.165}] [expr {$y($r) + $s1}] \
+                    [expr {$x([expr {$j + 1}]) - 0.165}] \
+                    [expr {$y([expr {$r + 1}]) - $s1}]
+        }
+    }
+
+    # gate lines out on metal3 over fingers 2 and 3, where no drain runs
+    set xf2 [expr {($x(2) + $x(3)) / 2.0}]
+    set xf3 [expr {($x(3) + $x(4)) / 2.0}]
+    set ys [expr {($s1 + $s2) / 2.0}]
+    if {$half eq "n"} {
+        set yout [expr {$y(0) - 2.5}]
+        foreach {xf r} [list $xf2 1 $xf3 6] {
+            stack $xf [expr {$y($r) + $ys}]
+            vwire m3 $xf [expr {$y($r) + $ys}] $yout
+        }
+    } else {
+        set yout [expr {$y(11) + 2.5}]
+        foreach {xf r} [list $xf2 9 $xf3 1 $xf3 10] {
+            stack $xf [expr {$y($r) + $ys}]
+            vwire m3 $xf [expr {$y($r) + $ys}] $yout
+        }
+    }
+
+    # dummy gates of the outer rows onto the rings, rail columns on
+    # metal2 from ring to ring
+    foreach r {0 11} sy {-1 1} {
+        rect m1 [expr {$x(0) + 0.165}] [expr {$y($r) + $sy * $s1}] \
+                [expr {$x(6) - 0.165}] [expr {$y($r) + $sy * ($s2 + 0.35)}]
+        set yr($r) [expr {$y($r) + $sy * ($s2 + 0.4)}]
+    }
+    foreach k {0 1 3 5 6} {
+        for {set r 0} {$r < 12} {incr r} {
+            via 1 $x($k) $y($r)
+        }
+        via 1 $x($k) $yr(0)
+        via 1 $x($k) $yr(11)
+        vwire m2 $x($k) $yr(0) $yr(11)
+    }
+
+    # drains of dummy slots onto the rail, live drains out on metal3
+    for {set r 0} {$r < 12} {incr r} {
+        foreach k {2 4} kr {1 5} {
+            set j [expr {$k - 1}]
+            if {$kind($r,$j) eq "d"} {
+                via 1 $x($k) $y($r)
+                hwire m2 $y($r) $x($k) $x($kr)
+                continue
+            }
+            set yg [expr {$y($r) + $rp / 2.0}]
+            stack $x($k) $y($r)
+            vwire m3 $x($k) $y($r) $yg
+            set side [expr {$k == 2 ? 0 : 1}]
+            set xv [expr {$k == 2 ? $x(0) - 1.13 - 0.5 * (10 - $r) \
+                                  : $x(6) + 1.13 + 0.5 * (10 - $r)}]
+            hwire m3 $yg $x($k) $xv
+            via 2 $xv $yg
+            track $half $r $side $xv $yg
+        }
+    }
+}
+
+# ------------------------------------------------------------
+# drains of the array slots to their columns
+# ------------------------------------------------------------
+# Each slot leaves its side on metal2, runs on its own metal3 track
+# and drops on metal2 into its column.
+proc idac::track {half r side xv yg} {
+    variable slots
+    variable columns
+    variable ytn
+    variable ytp
+    variable ync
+    variable ype
+    set net [lindex $slots($half) [expr {$r - 1}] $side]
+    set t [expr {$net eq "s" ? 10 : $r - 1}]
+    set yt [expr {($half eq "n" ? $ytn : $ytp) + 0.7 * $t}]
+    vwire m2 $xv $yg $yt
+    via 2 $xv $yt
+    if {$net eq "s"} {
+        set x [expr {$half eq "n" ? 15.5 - 0.395 : 15.5}]
+    } elseif {$net eq "r"} {
+        set x [expr {[ux 14] + 7.5}]
+    } else {
+        set x [ux [lsearch $columns($half) [string range $net 1 end]]]
+    }
+    if {$half eq "n"} {
+        set ye [expr {$ync - 0.5}]
+    } else {
+        set x [expr {$x + 0.395}]
+        set ye [expr {$ype + 0.5}]
+    }
+    hwire m3 $yt $xv $x
+    via 2 $x $yt
+    vwire m2 $x $yt $ye
+}
+
+# ------------------------------------------------------------
+# reference devices at the ends of the unit rows
+# ------------------------------------------------------------
+proc idac::refs {} {
+    variable ync
+    variable ype
+    variable ytp
+
+    # N reference cascode: net11 on the outer stripes, tn in the middle
+    set x [expr {[ux 14] + 7.5}]
+    place XMncref sky130_fd_pr__nfet_01v8 $x $ync w 2 l 1 nf 2
+    foreach s {-1 1} {
+        via 1 [expr {$x + $s * 1.29}] [expr {$ync - 0.5}]
+    }
+    hwire m2 [expr {$ync - 0.5}] [expr {$x - 1.29}] [expr {$x + 1.29}]
+    rect m1 [expr {$x - 1.125}] [expr {$ync - 1.39}] [expr {$x + 1.125}] [expr {$ync - 1.16}]
+
+    # tn from under the N array round the right side to the drain
+    set yt [expr {$ync + 0.5}]
+    via 1 $x $yt
+    via 2 146.0 $yt
+    hwire m2 $yt $x 146.0
+    vwire m3 146.0 $yt 68.75
+    hwire m3 68.75 85.145 146.0
+
+    # sink of the P reference: net5 on the left stripe
+    place XMpsinksw sky130_fd_pr__nfet_01v8 15.5 $ync w 2 l 0.5 nf 1
+    via 1 15.105 [expr {$ync - 0.5}]
+
+    # P reference switch: net1 on the right stripe, gate down to the
+    # N array's ring
+    place XMprefsw sky130_fd_pr__pfet_01v8 15.5 $ype w 8 l 0.5 nf 1
+    via 1 15.895 [expr {$ype + 0.5}]
+    vwire m2 15.895 [expr {$ype + 0.5}] [expr {$ytp + 7.0}]
+    rect m1 15.27 [expr {$ype - 4.435}] 17.3 [expr {$ype - 4.205}]
+    via 1 17.0 [expr {$ype - 4.32}]
+    vwire m2 17.0 [expr {$ype - 4.32}] 89.9
+    via 1 17.0 89.9
+}
+
+# ------------------------------------------------------------
+# unit columns: cascodes, output and dump switches
+# ------------------------------------------------------------
+proc idac::bit {u} {
+    return [expr {$u == 0 ? 0 : ($u < 3 ? 1 : ($u < 7 ? 2 : 3))}]
+}
+
+proc idac::ux {c} {
+    variable xc
+    variable pitch
+    return [expr {$xc + ($c - 7) * $pitch}]
+}
+
+# N column: cascode above the array, switches below the channel
+proc idac::ncolumn {c u} {
+    variable ync
+    variable ysw
+    variable yc
+    set x [ux $c]
+    place XMnuc$u sky130_fd_pr__nfet_01v8 $x $ync w 2 l 1 nf 2
+    foreach s {-1 1} {
+        via 1 [expr {$x + $s * 1.29}] [expr {$ync - 0.5}]
+    }
+    hwire m2 [expr {$ync - 0.5}] [expr {$x - 1.29}] [expr {$x + 1.29}]
+    rect m1 [expr {$x - 1.125}] [expr {$ync - 1.39}] [expr {$x + 1.125}] [expr {$ync - 1.16}]
+    via 1 $x [expr {$ync + 0.5}]
+    vwire m2 $x [expr {$ync + 0.5}] [expr {$ysw + 0.3}]
+
+    # output (left) and dump (right) switches
+    set b [bit $u]
+    foreach s {-1 1} name {XMnuo XMnud} bus [list $b [expr {$b + 4}]] net {0 1} {
+        set xs [expr {$x + $s * 1.3}]
+        place $name$u sky130_fd_pr__nfet_01v8 $xs $ysw w 1 l 0.15 nf 1 topc 0 botc 1
+        vvia [expr {$xs - $s * 0.22}] [expr {$ysw + 0.3}]
+        vvia [expr {$xs + $s * 0.22}] [expr {$ysw + 0.3}]
+        vwire m2 [expr {$xs + $s * 0.22}] [expr {$ysw + 0.3}] [expr {$yc + ($net - 1) * 0.7}]
+        via 2 [expr {$xs + $s * 0.22}] [expr {$yc + ($net - 1) * 0.7}]
+        set yb [expr {$ync + 2.6 + 0.7 * $bus}]
+        via 1 $xs [expr {$ysw - 0.62}]
+        vwire m2 $xs [expr {$ysw - 0.62}] $yb
+        via 2 $xs $yb
+    }
+    hwire m2 [expr {$ysw + 0.3}] [expr {$x - 1.08}] [expr {$x + 1.08}]
+}
+
+# P column: switches above the channel, cascode, sleep switch
+proc idac::pcolumn {c u} {
+    variable ypc
+    variable ype
+    variable yswp
+    variable yc
+    set x [ux $c]
+    place XMpuc$u sky130_fd_pr__pfet_01v8_lvt $x $ypc w 8 l 2 nf 2
+    foreach s {-1 1} {
+        via 1 [expr {$x + $s * 2.29}] [expr {$ypc + 3.0}]
+    }
+    hwire m2 [expr {$ypc + 3.0}] [expr {$x - 2.29}] [expr {$x + 2.29}]
+    rect m1 [expr {$x - 2.125}] [expr {$ypc + 4.205}] [expr {$x + 2.125}] [expr {$ypc + 4.435}]
+    via 1 $x [expr {$ypc - 3.0}]
+    vwire m2 $x [expr {$ypc - 3.0}] [expr {$yswp - 0.3}]
+
+    # sleep switch: net18 on the left stripe, net17 on the right
+    place XMpue$u sky130_fd_pr__pfet_01v8 $x $ype w 2 l 0.5 nf 1
+    vwire m2 $x [expr {$ypc + 3.0}] [expr {$ype - 0.5}]
+    via 1 [expr {$x - 0.395}] [expr {$ype - 0.5}]
+    hwire m2 [expr {$ype - 0.5}] [expr {$x - 0.395}] $x
+    via 1 [expr {$x + 0.395}] [expr {$ype + 0.5}]
+
+    # output (left) and dump (right) switches
+    set b [bit $u]
+    foreach s {-1 1} name {XMpuo XMpud} bus [list $b [expr {$b + 4}]] net {0 1} {
+        set xs [expr {$x + $s * 1.3}]
+        place $name$u sky130_fd_pr__pfet_01v8_lvt $xs $yswp w 1 l 0.35 nf 1 topc 1 botc 0
+        via 1 [expr {$xs - $s * 0.32}] [expr {$yswp - 0.3}]
+        via 1 [expr {$xs + $s * 0.32}] [expr {$yswp - 0.3}]
+        vwire m2 [expr {$xs + $s * 0.32}] [expr {$yswp - 0.3}] [expr {$yc + (1 - $net) * 0.7}]
+        via 2 [expr {$xs + $s * 0.32}] [expr {$yc + (1 - $net) * 0.7}]
+        set yb [expr {$yswp + 1.32 + 0.7 * $bus}]
+        via 1 $xs [expr {$yswp + 0.64}]
+        vwire m2 $xs [expr {$yswp + 0.64}] $yb
+        via 2 $xs $yb
+    }
+    hwire m2 [expr {$yswp - 0.3}] [expr {$x - 0.98}] [expr {$x + 0.98}]
+}
+
+proc idac::units {} {
+    variable columns
+    variable ync
+    variable ysw
+    variable yswp
+    variable ypc
+    variable ype
+    variable yc
+    for {set c 0} {$c < 15} {incr c} {
+        ncolumn $c [lindex $columns(n) $c]
+        pcolumn $c [lindex $columns(p) $c]
+    }
+    set x1 [expr {[ux 0] - 2.5}]
+    set x2 [expr {[ux 14] + 2.5}]
+
+    # gate lines of the cascodes and sleep switches
+    rect m1 $x1 [expr {$ync - 1.39}] $x2 [expr {$ync - 1.16}]
+    rect m1 $x1 [expr {$ypc + 4.205}] $x2 [expr {$ypc + 4.435}]
+    rect m1 $x1 [expr {$ype - 1.435}] $x2 [expr {$ype - 1.205}]
+
+    # switch gate buses: out bits 0-3, then dump bits 0-3
+    for {set i 0} {$i < 8} {incr i} {
+        hwire m3 [expr {$ync + 2.6 + 0.7 * $i}] $x1 $x2
+        hwire m3 [expr {$yswp + 1.32 + 0.7 * $i}] $x1 $x2
+    }
+
+    # pda, dump and pdk along the channel
+    foreach i {-1 0 1} {
+        hwire m3 [expr {$yc + 0.7 * $i}] $x1 $x2
+    }
+
+    # one well from the P columns up to the P array
+    rect nwell 13.0 [expr {$yswp - 1.5}] [expr {[ux 14] + 3.125}] 146.3
+}
+
+# ------------------------------------------------------------
+# supplies and outputs
+# ------------------------------------------------------------
+proc idac::supplies {} {
+    variable right
+    variable top
+    variable xc
+    rect m1 0 0 $right 2.0
+    rect m1 0 [expr {$top - 2.0}] $right $top
+
+    # array rails: outer N columns down to vss, outer P columns up to vdd
+    foreach x [list [expr {$xc - 60.87}] [expr {$xc + 60.87}]] {
+        vwire m2 $x 1.0 70.8
+        via 1 $x 1.0
+    }
+    foreach x [list [expr {$xc - 30.87}] [expr {$xc + 30.87}]] {
+        vwire m2 $x 185.8 [expr {$top - 1.0}]
+        via 1 $x [expr {$top - 1.0}]
+    }
+}
+
+# pda and pdk reach the top edge by equal lengths of metal3 and metal2
+proc idac::outputs {} {
+    variable yc
+    variable top
+    set x1 [expr {[ux 14] + 2.5}]
+    foreach net {pda pdk} dy {-0.7 0.7} x {133.0 134.4} {
+        hwire m3 [expr {$yc + $dy}] $x1 $x
+        via 2 $x [expr {$yc + $dy}]
+        vwire m2 $x [expr {$yc + $dy}] [expr {$top - 0.18}]
+    }
+}
+
+# ------------------------------------------------------------
+# pins
+# ------------------------------------------------------------
+proc idac::pins {} {
+    variable right
+    variable top
+    set pins [list \
+        pda  m2 132.87 [expr {$top - 0.5}] 133.13 $top \
+        pdk  m2 134.27 [expr {$top - 0.5}] 134.53 $top \
+        vdd  m1 0 [expr {$top - 2.0}] $right $top \
+        vss  m1 0 0 $right 2.0]
+    foreach {name layer x1 y1 x2 y2} $pins {
+        rect $layer $x1 $y1 $x2 $y2
+        label $name c $layer
+        port make
+    }
+    select clear
+}
+
+proc draw_idac {} {
+    load idac
+    box values 0 0 0 0
+    idac::array n
+    idac::array p
+    idac::units
+    idac::refs
+    idac::supplies
+    idac::outputs
+    idac::pins
+}
