@@ -428,6 +428,25 @@ proc idac::units {} {
 }
 
 # ------------------------------------------------------------
+# capacitors under the N array
+# ------------------------------------------------------------
+# XCctrim is 55 um a side, beyond the kit's 30 um, so it is drawn as
+# four 27.5 um units.
+proc idac::caps {} {
+    set x 32.0
+    set y 36.0
+    place XCctrim sky130_fd_pr__cap_mim_m3_1 $x $y w 27.5 l 27.5 nx 2 ny 2
+
+    # bottom plates joined in the gaps, top plates above the array
+    rect m3 [expr {$x - 0.6}] [expr {$y - 28.5}] [expr {$x + 0.6}] [expr {$y + 28.5}]
+    rect m3 [expr {$x - 29.96}] [expr {$y - 0.6}] [expr {$x + 29.96}] [expr {$y + 0.6}]
+    foreach dx {-20.0 10.0} {
+        rect m4 [expr {$x + $dx}] [expr {$y + 27.5}] [expr {$x + $dx + 2.0}] [expr {$y + 30.0}]
+    }
+    rect m4 [expr {$x - 20.0}] [expr {$y + 29.5}] [expr {$x + 12.0}] [expr {$y + 30.0}]
+}
+
+# ------------------------------------------------------------
 # supplies and outputs
 # ------------------------------------------------------------
 proc idac::supplies {} {
@@ -486,6 +505,7 @@ proc draw_idac {} {
     idac::array p
     idac::units
     idac::refs
+    idac::caps
     idac::supplies
     idac::outputs
     idac::pins
