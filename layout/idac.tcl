@@ -6,8 +6,8 @@
 # rows, tracks and outline
 # ------------------------------------------------------------
 namespace eval idac {
-    variable right  150.0
-    variable top    190.0
+    variable right  170.0
+    variable top    258.0
     variable xc      75.0
     variable yn      80.0
     variable ync    101.5
@@ -428,22 +428,51 @@ proc idac::units {} {
 }
 
 # ------------------------------------------------------------
-# capacitors under the N array
+# capacitors of the top band
 # ------------------------------------------------------------
-# XCctrim is 55 um a side, beyond the kit's 30 um, so it is drawn as
-# four 27.5 um units.
-proc idac::caps {} {
-    set x 32.0
-    set y 36.0
-    place XCctrim sky130_fd_pr__cap_mim_m3_1 $x $y w 27.5 l 27.5 nx 2 ny 2
-
-    # bottom plates joined in the gaps, top plates above the array
-    rect m3 [expr {$x - 0.6}] [expr {$y - 28.5}] [expr {$x + 0.6}] [expr {$y + 28.5}]
-    rect m3 [expr {$x - 29.96}] [expr {$y - 0.6}] [expr {$x + 29.96}] [expr {$y + 0.6}]
-    foreach dx {-20.0 10.0} {
-        rect m4 [expr {$x + $dx}] [expr {$y + 27.5}] [expr {$x + $dx + 2.0}] [expr {$y + 30.0}]
+# 2 x 2 units of side s: bottom plates joined in the gaps, top plate
+# columns joined by a metal4 bar below the units
+proc idac::quad {name x y s} {
+    place $name sky130_fd_pr__cap_mim_m3_1 $x $y w $s l $s nx 2 ny 2
+    set half [expr {$s + 1.0}]
+    rect m3 [expr {$x - 0.6}] [expr {$y - $half}] [expr {$x + 0.6}] [expr {$y + $half}]
+    rect m3 [expr {$x - $s - 2.46}] [expr {$y - 0.6}] [expr {$x + $s + 2.46}] [expr {$y + 0.6}]
+    set yb [expr {$y - $s - 2.5}]
+    foreach xr [list [expr {$x - $s / 2.0 - 3.0}] [expr {$x + $s / 2.0}]] {
+        rect m4 $xr $yb [expr {$xr + 2.0}] [expr {$y - $s}]
     }
-    rect m4 [expr {$x - 20.0}] [expr {$y + 29.5}] [expr {$x + 12.0}] [expr {$y + 30.0}]
+    rect m4 [expr {$x - $s / 2.0 - 3.0}] $yb [expr {$x + $s / 2.0 + 2.0}] [expr {$yb + 0.5}]
+}
+
+# top plate bar of a quad down to metal3 at x
+proc idac::qtap {x y s} {
+    set yt [expr {$y - $s - 2.25}]
+    via 3 $x $yt
+    rect m3 [expr {$x - 0.19}] [expr {$yt - 0.19}] [expr {$x + 0.19}] [expr {$yt + 0.19}]
+    return $yt
+}
+
+# resistor of n stripes of length l joined end to end on metal1; the
+# free ends are stripe 0 at the bottom and stripe n-1
+proc idac::snake {name x y l n} {
+    place $name sky130_fd_pr__res_high_po_0p35 $x $y l $l nx $n viagb 100 viagt 100
+    set x0 [expr {$x - ($n - 1) * 0.415}]
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set sy [expr {$i % 2 ? -1 : 1}]
+        rect m1 [expr {$x0 + 0.83 * $i - 0.125}] [expr {$y + $sy * ($l / 2.0 + 1.5)}] \
+                [expr {$x0 + 0.83 * ($i + 1) + 0.125}] [expr {$y + $sy * ($l / 2.0 + 2.05)}]
+    }
+}
+
+proc idac::caps {} {
+    quad XCctrim 32.5 222.5 27.5
+    place XCcphold sky130_fd_pr__cap_mim_m3_1 76.0 204.2 w 22 l 22
+    quad XCcwdn 82.5 235.0 16
+    quad XCcwdly 125.0 214.0 19.5
+
+    # timer resistors under their capacitors
+    snake XRwdly 115.0 214.0 32 25
+    snake XRwdn  82.5  235.0 30 20
 }
 
 # ------------------------------------------------------------
@@ -455,6 +484,7 @@ proc idac::supplies {} {
     variable xc
     rect m1 0 0 $right 2.0
     rect m1 0 [expr {$top - 2.0}] $right $top
+    rect m1 0 188.0 $right 190.0
 
     # array rails: outer N columns down to vss, outer P columns up to vdd
     foreach x [list [expr {$xc - 60.87}] [expr {$xc + 60.87}]] {
@@ -462,8 +492,8 @@ proc idac::supplies {} {
         via 1 $x 1.0
     }
     foreach x [list [expr {$xc - 30.87}] [expr {$xc + 30.87}]] {
-        vwire m2 $x 185.8 [expr {$top - 1.0}]
-        via 1 $x [expr {$top - 1.0}]
+        vwire m2 $x 185.8 189.0
+        via 1 $x 189.0
     }
 }
 
@@ -472,7 +502,7 @@ proc idac::outputs {} {
     variable yc
     variable top
     set x1 [expr {[ux 14] + 2.5}]
-    foreach net {pda pdk} dy {-0.7 0.7} x {133.0 134.4} {
+    foreach net {pda pdk} dy {-0.7 0.7} x {133.0 134.5} {
         hwire m3 [expr {$yc + $dy}] $x1 $x
         via 2 $x [expr {$yc + $dy}]
         vwire m2 $x [expr {$yc + $dy}] [expr {$top - 0.18}]
@@ -487,7 +517,7 @@ proc idac::pins {} {
     variable top
     set pins [list \
         pda  m2 132.87 [expr {$top - 0.5}] 133.13 $top \
-        pdk  m2 134.27 [expr {$top - 0.5}] 134.53 $top \
+        pdk  m2 134.37 [expr {$top - 0.5}] 134.63 $top \
         vdd  m1 0 [expr {$top - 2.0}] $right $top \
         vss  m1 0 0 $right 2.0]
     foreach {name layer x1 y1 x2 y2} $pins {
