@@ -476,6 +476,254 @@ proc idac::caps {} {
 }
 
 # ------------------------------------------------------------
+# slot rows: one pfet over one nfet per slot
+# ------------------------------------------------------------
+# A slot's stripes reach the metal3 tracks of its row on metal2
+# columns at the slot's sides, its gates on metal1 at the centre. The
+# nets of a slot are those of the pfet's left and right stripes, the
+# nfet's left and right stripes, then the pfet and nfet gates; vdd and
+# vss stripes go to the device's own ring, and a device named "-" is
+# left out. Where the pfet and nfet of one column carry different
+# nets, the nfet's track must lie below the pfet's.
+proc idac::ty {row i} {
+    variable rowy
+    return [expr {$rowy($row) + 4.4 + 0.8 * $i}]
+}
+
+proc idac::tk {row net} {
+    variable tracks
+    if {![dict exists $tracks($row) $net]} {
+        error "row $row has no track for $net"
+    }
+    return [dict get $tracks($row) $net]
+}
+
+# widen the track of a net so that it spans x
+proc idac::tspan {row net x} {
+    variable span
+    set key [list $row $net]
+    if {[info exists span($key)]} {
+        lassign $span($key) x1 x2
+        set span($key) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        set span($key) [list $x $x]
+    }
+}
+
+# metal2 column from y onto the track of a net
+proc idac::tdrop {row net x y} {
+    set yt [ty $row [tk $row $net]]
+    vwire m2 $x $y $yt
+    via 2 $x $yt
+    tspan $row $net $x
+}
+
+# metal1 gate line from y onto the track of a net
+proc idac::tgate {row net x y} {
+    set yt [ty $row [tk $row $net]]
+    rect m1 [expr {$x - 0.115}] [expr {min($y, $yt)}] [expr {$x + 0.115}] [expr {max($y, $yt)}]
+    stack $x $yt
+    tspan $row $net $x
+}
+
+# half width of a slot for its two gate lengths
+proc idac::swidth {pl nl} {
+    return [expr {max(1.3, max($pl, $nl) / 2.0 + 1.225)}]
+}
+
+proc idac::slot {row x spec} {
+    variable rowy
+    lassign $spec pname pmodel pw pl nname nmodel nw nl pa pb na nb gp gn
+    set y0 $rowy($row)
+    set c [expr {max(0.7, max($pl, $nl) / 2.0 + 0.625)}]
+
+    # stripes: device, x, y, net, own rail
+    set pins {}
+    if {$nname ne "-"} {
+        set yc [expr {$y0 + 0.915 + $nw / 2.0}]
+        place $nname sky130_fd_pr__$nmodel $x $yc w $nw l $nl nf 1 topc 1 botc 0 viagb 100
+        set yn [expr {$yc - 0.155}]
+        set dn [expr {$nl / 2.0 + 0.145}]
+        lappend pins -1 $dn $yn $na [expr {$yc - $nw / 2.0 - 0.63}] 1 $dn $yn $nb {}
+        set ygn [expr {$yc + $nw / 2.0 + 0.12}]
+    }
+    if {$pname ne "-"} {
+        set yc [expr {$y0 + 17.425 - $pw / 2.0}]
+        place $pname sky130_fd_pr__$pmodel $x $yc w $pw l $pl nf 1 topc 0 botc 1 viagt 100
+        set yp [expr {$yc + 0.18}]
+        set dp [expr {$pl / 2.0 + 0.145}]
+        lappend pins -1 $dp $yp $pa [expr {$yp + $pw / 2.0 + 0.475}] 1 $dp $yp $pb {}
+        set ygp [expr {$yc - $pw / 2.0 - 0.14}]
+    }
+    if {$pname ne "-" && $nname ne "-"} {
+        foreach top [list $pa $pb] bottom [list $na $nb] {
+            if {$top eq $bottom || $top in {vdd vss} || $bottom in {vdd vss}} continue
+            if {[tk $row $bottom] >= [tk $row $top]} {
+                error "$nname: track of $bottom must lie below that of $top"
+            }
+        }
+    }
+    foreach {side d y net yr} $pins {
+        set xs [expr {$x + $side * $d}]
+        if {$net eq "vdd" || $net eq "vss"} {
+            rect m1 [expr {$xs - 0.115}] [expr {min($y, $yr)}] [expr {$xs + 0.115}] [expr {max($y, $yr)}]
+            continue
+        }
+        set xc [expr {$x + $side * $c}]
+        vvia $xs $y
+        hwire m2 $y $xs $xc
+        tdrop $row $net $xc $y
+    }
+
+    # gates: one line when shared
+    if {$pname ne "-" && $nname ne "-" && $gp eq $gn} {
+        rect m1 [expr {$x - 0.115}] $ygn [expr {$x + 0.115}] $ygp
+        tgate $row $gn $x $ygn
+        return
+    }
+    if {$nname ne "-"} {
+        tgate $row $gn $x $ygn
+    }
+    if {$pname ne "-"} {
+        tgate $row $gp $x $ygp
+    }
+}
+
+# slots left to right from x0; returns the slot centres
+proc idac::srow {row x0 specs} {
+    set centres {}
+    set x $x0
+    foreach spec $specs {
+        set half [swidth [lindex $spec 3] [lindex $spec 7]]
+        set x [expr {$x + $half}]
+        slot $row $x $spec
+        lappend centres $x
+        set x [expr {$x + $half}]
+    }
+    return $centres
+}
+
+# well, rails and tracks of a finished row from x1 to x2
+proc idac::rails {row x1 x2} {
+    variable rowy
+    variable span
+    set y0 $rowy($row)
+    rect nwell $x1 [expr {$y0 + 14.6}] $x2 [expr {$y0 + 18.4}]
+    rect m1 $x1 $y0 $x2 [expr {$y0 + 0.56}]
+    rect m1 $x1 [expr {$y0 + 17.8}] $x2 [expr {$y0 + 18.36}]
+    foreach key [::array names span [list $row *]] {
+        lassign $span($key) xa xb
+        set xb [expr {max($xb, $xa + 0.3)}]
+        hwire m3 [ty $row [tk $row [lindex $key 1]]] $xa $xb
+    }
+}
+
+# ------------------------------------------------------------
+# logic gates as slot lists
+# ------------------------------------------------------------
+proc idac::inv {name in out {l 0.15}} {
+    return [list [list XM${name}p pfet_01v8 0.84 $l XM${name}n nfet_01v8 0.42 $l \
+        vdd $out vss $out $in $in]]
+}
+
+# transmission gate from a to b, nfet gate gn and pfet gate gp
+proc idac::tgate2 {nname pname a b gn gp} {
+    return [list [list $pname pfet_01v8 0.42 0.15 $nname nfet_01v8 0.42 0.15 \
+        $a $b $a $b $gp $gn]]
+}
+
+# NAND of the inputs: pfets in parallel, nfets in series from the output
+proc idac::nand {name out inputs mids} {
+    set specs {}
+    set n [llength $inputs]
+    for {set i 0} {$i < $n} {incr i} {
+        set top [expr {$i == 0 ? $out : [lindex $mids [expr {$i - 1}]]}]
+        set bottom [expr {$i == $n - 1 ? "vss" : [lindex $mids $i]}]
+        set in [lindex $inputs $i]
+        lappend specs [list XM${name}p$i pfet_01v8 0.84 0.15 XM${name}n$i nfet_01v8 0.42 0.15 \
+            vdd $out $bottom $top $in $in]
+    }
+    return $specs
+}
+
+# NOR of the inputs: pfets in series from vdd, nfets in parallel
+proc idac::nor {name out inputs mids {pw 0.84} {nw 0.42}} {
+    set specs {}
+    set n [llength $inputs]
+    for {set i 0} {$i < $n} {incr i} {
+        set top [expr {$i == 0 ? "vdd" : [lindex $mids [expr {$i - 1}]]}]
+        set bottom [expr {$i == $n - 1 ? $out : [lindex $mids $i]}]
+        set in [lindex $inputs $i]
+        lappend specs [list XM${name}p$i pfet_01v8 $pw 0.15 XM${name}n$i nfet_01v8 $nw 0.15 \
+            $top $bottom vss $out $in $in]
+    }
+    return $specs
+}
+
+# ------------------------------------------------------------
+# logic
+# ------------------------------------------------------------
+proc idac::logic {} {
+    variable rowy
+    variable tracks
+    variable span
+    ::array unset span
+    set rowy(1) 3.0
+    set tracks(1) {
+        ck 0 ckb 1 test_b 2 test_buf 3
+        ref 4 pd_n 5 rdy 6 trimmed 7 test_en 8 asleep 9 awake 10 rdy_b 11 trim_b 12
+    }
+    foreach i {3 2 1 0} {
+        dict set tracks(1) code$i 4
+        dict set tracks(1) tcode$i 5
+        foreach net {sel mst mstb mfb slv q qb} t {6 7 8 9 10 11 12} {
+            dict set tracks(1) $net$i $t
+        }
+    }
+
+    # row 1: input buffers, then the test mux and code flip-flop of
+    # each bit from bit 3 to bit 0
+    set specs {}
+    foreach {name in out} {
+        Iref1 ref ckb  Iref2 ckb ck  Ipd1 pd_n asleep  Ipd2 asleep awake
+        Irdy rdy rdy_b  Itrm trimmed trim_b  Ite1 test_en test_b  Ite2 test_b test_buf
+    } {
+        lappend specs {*}[inv $name $in $out]
+    }
+    foreach i {3 2 1 0} {
+        lappend specs \
+            {*}[tgate2 XMmxan_$i XMmxap_$i code$i sel$i test_b test_buf] \
+            {*}[tgate2 XMmxbn_$i XMmxbp_$i tcode$i sel$i test_buf test_b] \
+            {*}[tgate2 XMmsn_$i XMmsp_$i sel$i mst$i ckb ck] \
+            {*}[inv Ims_$i mst$i mstb$i] \
+            {*}[inv Imf_$i mstb$i mfb$i] \
+            {*}[tgate2 XMmfn_$i XMmfp_$i mfb$i mst$i ck ckb] \
+            {*}[tgate2 XMsln_$i XMslp_$i mstb$i slv$i ck ckb] \
+            {*}[inv Isl_$i slv$i q$i] \
+            {*}[inv Isf_$i q$i qb$i] \
+            {*}[tgate2 XMsfn_$i XMsfp_$i qb$i slv$i ckb ck]
+    }
+    set xs [srow 1 40.0 $specs]
+
+    # inputs straight up from their pins
+    foreach {net k} {ref 0 pd_n 2 rdy 4 trimmed 5 test_en 6 code3 8 code2 18 code1 28 code0 38} {
+        set x [expr {[lindex $xs $k] - 1.3}]
+        tdrop 1 $net $x 0.18
+    }
+
+    # test codes from pins right of the row, under its rails
+    foreach i {3 2 1 0} k {9 19 29 39} xp {158.0 159.5 161.0 162.5} yb {0.6 1.3 2.0 2.7} {
+        set x [expr {[lindex $xs $k] - 1.3}]
+        vwire m2 $xp 0.18 $yb
+        via 2 $xp $yb
+        hwire m3 $yb $x $xp
+        via 2 $x $yb
+        tdrop 1 tcode$i $x $yb
+    }
+    rails 1 40.0 [expr {[lindex $xs end] + 1.3}]
+}
+
+# ------------------------------------------------------------
 # supplies and outputs
 # ------------------------------------------------------------
 proc idac::supplies {} {
@@ -486,10 +734,14 @@ proc idac::supplies {} {
     rect m1 0 [expr {$top - 2.0}] $right $top
     rect m1 0 188.0 $right 190.0
 
-    # array rails: outer N columns down to vss, outer P columns up to vdd
+    # array rails: outer N columns onto a strap under the array, fed
+    # down the left side, outer P columns up to vdd
+    rect m1 [expr {$xc - 61.5}] 64.0 [expr {$xc + 61.5}] 65.0
+    vwire m2 [expr {$xc - 60.87}] 1.0 70.8
+    via 1 [expr {$xc - 60.87}] 1.0
     foreach x [list [expr {$xc - 60.87}] [expr {$xc + 60.87}]] {
-        vwire m2 $x 1.0 70.8
-        via 1 $x 1.0
+        vwire m2 $x 64.5 70.8
+        via 1 $x 64.5
     }
     foreach x [list [expr {$xc - 30.87}] [expr {$xc + 30.87}]] {
         vwire m2 $x 185.8 189.0
@@ -520,6 +772,16 @@ proc idac::pins {} {
         pdk  m2 134.37 [expr {$top - 0.5}] 134.63 $top \
         vdd  m1 0 [expr {$top - 2.0}] $right $top \
         vss  m1 0 0 $right 2.0]
+    foreach {name x} {
+        iref 4.0  tn 6.0  tnc 8.0  tp 10.0  tpc 12.0
+        ref 40.0  pd_n 45.2  rdy 50.4  trimmed 53.0  test_en 55.6
+        code3 60.8  code2 86.8  code1 112.8  code0 138.8
+        tcode3 158.0  tcode2 159.5  tcode1 161.0  tcode0 162.5
+    } {
+        lappend pins $name m2 [expr {$x - 0.13}] 0.0 [expr {$x + 0.13}] 0.5
+    }
+    lappend pins vtie m3 135.81 [expr {$top - 0.7}] 136.19 $top
+    lappend pins vcm  m3 [expr {$right - 0.7}] 113.11 $right 113.49
     foreach {name layer x1 y1 x2 y2} $pins {
         rect $layer $x1 $y1 $x2 $y2
         label $name c $layer
@@ -536,6 +798,7 @@ proc draw_idac {} {
     idac::units
     idac::refs
     idac::caps
+    idac::logic
     idac::supplies
     idac::outputs
     idac::pins
