@@ -470,6 +470,29 @@ proc idac::caps {} {
     quad XCcwdn 82.5 235.0 16
     quad XCcwdly 125.0 214.0 19.5
 
+    # pline up to the hold capacitor on metal2, clear of the tp lead
+    via 2 69.855 186.6
+    vwire m2 69.855 186.6 191.6
+    via 2 69.855 191.6
+    via 3 69.855 191.6
+    rect m3 69.665 191.1 70.045 191.8
+    rect m4 69.555 191.3 70.155 193.6
+
+    # hold capacitor's bottom plate onto the array strap
+    rect m3 86.6 188.81 87.4 193.2
+    stack 87.0 189.0
+
+    # vtie from the trim capacitor's bottom plate to its pin
+    vwire m3 32.5 251.0 253.5
+    hwire m3 253.5 32.5 136.0
+    vwire m3 136.0 253.5 257.81
+
+    # timer capacitors' bottom plates onto the vss rail
+    hwire m3 214.0 146.9 169.4
+    hwire m3 245.0 100.9 169.4
+    via 2 169.4 214.0
+    via 2 169.4 245.0
+
     # timer resistors under their capacitors
     snake XRwdly 115.0 214.0 32 25
     snake XRwdn  82.5  235.0 30 20
@@ -609,8 +632,10 @@ proc idac::rails {row x1 x2} {
     variable span
     set y0 $rowy($row)
     rect nwell $x1 [expr {$y0 + 14.6}] $x2 [expr {$y0 + 18.4}]
-    rect m1 $x1 $y0 $x2 [expr {$y0 + 0.56}]
-    rect m1 $x1 [expr {$y0 + 17.8}] $x2 [expr {$y0 + 18.36}]
+    rect m1 $x1 $y0 169.8 [expr {$y0 + 0.56}]
+    rect m1 $x1 [expr {$y0 + 17.8}] 169.8 [expr {$y0 + 18.36}]
+    via 1 169.4 [expr {$y0 + 0.28}]
+    via 1 168.2 [expr {$y0 + 18.08}]
     foreach key [::array names span [list $row *]] {
         lassign $span($key) xa xb
         set xb [expr {max($xb, $xa + 0.3)}]
@@ -733,6 +758,14 @@ proc idac::supplies {} {
     rect m1 0 0 $right 2.0
     rect m1 0 [expr {$top - 2.0}] $right $top
     rect m1 0 188.0 $right 190.0
+
+    # vdd and vss rails down the right edge
+    rect m2 167.8 2.5 168.6 257.0
+    rect m2 169.0 0.5 169.8 252.0
+    foreach y {189.0 257.0} {
+        via 1 168.2 $y
+    }
+    via 1 169.4 1.0
 
     # array rails: outer N columns onto a strap under the array, fed
     # down the left side, outer P columns up to vdd
