@@ -533,17 +533,21 @@ proc idac::tspan {row net x} {
     }
 }
 
-# metal2 column from y onto the track of a net
+# metal2 column from y onto every track of a net
 proc idac::tdrop {row net x y} {
-    set yt [ty $row [tk $row $net]]
-    vwire m2 $x $y $yt
-    via 2 $x $yt
+    set ys [lmap i [tk $row $net] {ty $row $i}]
+    set yfar [expr {abs([lindex $ys 0] - $y) > abs([lindex $ys end] - $y) ? [lindex $ys 0] : [lindex $ys end]}]
+    vwire m2 $x $y $yfar
+    foreach yt $ys {
+        via 2 $x $yt
+    }
     tspan $row $net $x
 }
 
-# metal1 gate line from y onto the track of a net
+# metal1 gate line from y onto the nearest track of a net
 proc idac::tgate {row net x y} {
-    set yt [ty $row [tk $row $net]]
+    set list [lsort -integer [tk $row $net]]
+    set yt [ty $row [lindex $list [expr {$y < [ty $row 0] ? 0 : "end"}]]]
     rect m1 [expr {$x - 0.115}] [expr {min($y, $yt)}] [expr {$x + 0.115}] [expr {max($y, $yt)}]
     stack $x $yt
     tspan $row $net $x
@@ -581,7 +585,7 @@ proc idac::slot {row x spec} {
     if {$pname ne "-" && $nname ne "-"} {
         foreach top [list $pa $pb] bottom [list $na $nb] {
             if {$top eq $bottom || $top in {vdd vss} || $bottom in {vdd vss}} continue
-            if {[tk $row $bottom] >= [tk $row $top]} {
+            if {[tcl::mathfunc::max {*}[tk $row $bottom]] >= [tcl::mathfunc::min {*}[tk $row $top]]} {
                 error "$nname: track of $bottom must lie below that of $top"
             }
         }
@@ -599,6 +603,10 @@ proc idac::slot {row x spec} {
     }
 
     # gates: one line when shared
+    if {$pname ne "-" && $nname ne "-" && $gp ne $gn &&
+        [tcl::mathfunc::min {*}[tk $row $gn]] >= [tcl::mathfunc::max {*}[tk $row $gp]]} {
+        error "$nname: gate track of $gn must lie below that of $gp"
+    }
     if {$pname ne "-" && $nname ne "-" && $gp eq $gn} {
         rect m1 [expr {$x - 0.115}] $ygn [expr {$x + 0.115}] $ygp
         tgate $row $gn $x $ygn
@@ -636,10 +644,19 @@ proc idac::rails {row x1 x2} {
     rect m1 $x1 [expr {$y0 + 17.8}] 169.8 [expr {$y0 + 18.36}]
     via 1 169.4 [expr {$y0 + 0.28}]
     via 1 168.2 [expr {$y0 + 18.08}]
+    set used {}
     foreach key [::array names span [list $row *]] {
         lassign $span($key) xa xb
         set xb [expr {max($xb, $xa + 0.3)}]
-        hwire m3 [ty $row [tk $row [lindex $key 1]]] $xa $xb
+        foreach i [tk $row [lindex $key 1]] {
+            foreach {j x1 x2 other} $used {
+                if {$i == $j && $xa < $x2 + 0.8 && $x1 < $xb + 0.8} {
+                    error "row $row track $i: [lindex $key 1] meets $other"
+                }
+            }
+            lappend used $i $xa $xb [lindex $key 1]
+            hwire m3 [ty $row $i] $xa $xb
+        }
     }
 }
 
@@ -695,13 +712,12 @@ proc idac::logic {} {
     ::array unset span
     set rowy(1) 3.0
     set tracks(1) {
-        ck 0 ckb 1 test_b 2 test_buf 3
-        ref 4 pd_n 5 rdy 6 trimmed 7 test_en 8 asleep 9 awake 10 rdy_b 11 trim_b 12
+        ck {0 2} ckb {1 3} test_b {4 6} test_buf {5 7}
+        ref 8 pd_n 8 rdy 8 trimmed 8 test_en 8
+        asleep 9 awake 10 rdy_b 11 trim_b 12
     }
     foreach i {3 2 1 0} {
-        dict set tracks(1) code$i 4
-        dict set tracks(1) tcode$i 5
-        foreach net {sel mst mstb mfb slv q qb} t {6 7 8 9 10 11 12} {
+        foreach {net t} {sel 8 mfb 8 q 8 mst 9 qb 9 code 9 mstb 10 tcode 10 slv 11} {
             dict set tracks(1) $net$i $t
         }
     }
