@@ -502,12 +502,12 @@ proc idac::caps {} {
 # slot rows: one pfet over one nfet per slot
 # ------------------------------------------------------------
 # A slot's stripes reach the metal3 tracks of its row on metal2
-# columns at the slot's sides, its gates on metal1 at the centre. The
-# nets of a slot are those of the pfet's left and right stripes, the
-# nfet's left and right stripes, then the pfet and nfet gates; vdd and
-# vss stripes go to the device's own ring, and a device named "-" is
-# left out. Where the pfet and nfet of one column carry different
-# nets, the nfet's track must lie below the pfet's.
+# columns at the slot's sides, and its gates reach them on metal1 at
+# the centre. A slot lists the nets of the pfet's stripes, the nfet's
+# stripes and the two gates. Stripes on vdd or vss go to the device's
+# own ring, and a device named "-" is left out. Where one column or
+# the gate line carries two nets, the nfet's track must lie below the
+# pfet's, so the clock and test nets have two tracks each.
 proc idac::ty {row i} {
     variable rowy
     return [expr {$rowy($row) + 4.4 + 0.8 * $i}]
@@ -564,7 +564,7 @@ proc idac::slot {row x spec} {
     set y0 $rowy($row)
     set c [expr {max(0.7, max($pl, $nl) / 2.0 + 0.625)}]
 
-    # stripes: device, x, y, net, own rail
+    # stripes as side, offset, y, net and ring
     set pins {}
     if {$nname ne "-"} {
         set yc [expr {$y0 + 0.915 + $nw / 2.0}]
