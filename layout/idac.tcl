@@ -811,6 +811,191 @@ proc idac::outputs {} {
 }
 
 # ------------------------------------------------------------
+# P-side analog: switches, reference, follower
+# ------------------------------------------------------------
+# metal3 tracks of a finished slot row, as in rails but without the
+# full-width supply rails
+proc idac::ptracks {row} {
+    variable span
+    set used {}
+    foreach key [::array names span [list $row *]] {
+        lassign $span($key) xa xb
+        set xb [expr {max($xb, $xa + 0.3)}]
+        foreach i [tk $row [lindex $key 1]] {
+            foreach {j x1 x2 other} $used {
+                if {$i == $j && $xa < $x2 + 0.8 && $x1 < $xb + 0.8} {
+                    error "row $row track $i: [lindex $key 1] meets $other"
+                }
+            }
+            lappend used $i $xa $xb [lindex $key 1]
+            hwire m3 [ty $row $i] $xa $xb
+        }
+    }
+}
+
+# metal2 from a track of a row down or up to y
+proc idac::tleave {row net x y} {
+    set yt [ty $row [lindex [tk $row $net] 0]]
+    via 2 $x $yt
+    vwire m2 $x $yt $y
+    tspan $row $net $x
+}
+
+# switch row under the vdd strap; the gate nets leave on the left
+proc idac::pside_switches {} {
+    variable rowy
+    variable tracks
+    variable pedges
+    set rowy(pa) 169.64
+    set tracks(pa) {
+        pon -2  couple -1  plink 0  pref_on 1  awake 2  ptrim 3  pline 4
+        pbuf 5  tp 6  net22 7  asleep 8  net7 8  pref_off 9  plink_b 10
+        net10 10  trimmed 11  net3 11  couple_b 12  net9 12  pon_b 13  net6 -1
+    }
+    set specs [list \
+        {*}[inv Icpl couple couple_b] \
+        {XMcpla   pfet_01v8     0.42 0.5  XMcpln   nfet_01v8     0.84 0.15 pline net22 pline ptrim couple_b couple} \
+        {XMcplb   pfet_01v8_lvt 0.42 0.35 -        -             0    0    net22 ptrim -     -     trimmed  -} \
+        {XMplinkp pfet_01v8     1    0.5  XMplinkn nfet_01v8_lvt 1    0.5  pline pbuf  pline pbuf  plink_b  plink} \
+        {XMcptp   pfet_01v8_lvt 1    0.5  XMcptn   nfet_01v8_lvt 1    0.5  ptrim pbuf  ptrim pbuf  plink_b  plink} \
+        {XMpfswp  pfet_01v8_lvt 1    0.35 XMpfswn  nfet_01v8_lvt 1    0.15 net9  pbuf  net9  pbuf  pon_b    pon} \
+        {XMprefp  pfet_01v8_lvt 0.42 0.5  XMprefn  nfet_01v8_lvt 0.42 0.5  pbuf  tp    pbuf  tp    pref_off pref_on} \
+        {XMpdiodep pfet_01v8    1    0.5  XMpdioden nfet_01v8_lvt 1   0.5  tp    net3  tp    net3  asleep   awake} \
+        {XMpfinp  pfet_01v8_lvt 0.42 0.35 XMpfinn  nfet_01v8_lvt 0.42 0.15 tp    net10 tp    net10 pon_b    pon} \
+        {XMpfe    pfet_01v8     2    0.15 -        -             0    0    net6  net7  -     -     pon_b    -}]
+    set x 8.7
+    set pedges [list $x]
+    foreach centre [srow pa $x $specs] spec $specs {
+        set x [expr {$centre + [swidth [lindex $spec 3] [lindex $spec 7]]}]
+        lappend pedges $x
+    }
+}
+
+# follower's input pair and mirror as two tall slots
+proc idac::pside_follower {} {
+    variable rowy
+    variable tracks
+    set rowy(pf) 146.5
+    set tracks(pf) {net8 1  net9 2  net10 3  net7 4}
+    srow pf 28.1 {
+        {XMpfi pfet_01v8_lvt 8 2 XMpfd nfet_01v8_lvt 4 2 net7 net8 vss net8 net10 net8}
+        {XMpfo pfet_01v8_lvt 8 2 XMpfm nfet_01v8_lvt 4 2 net7 net9 vss net9 net9  net8}
+    }
+    rect nwell 28.1 155.0 37.0 164.9
+}
+
+# reference cascode and the two resistors under the switch row
+proc idac::pside_bias {} {
+    variable pedges
+    lassign [lrange $pedges 4 6] xdrain xtp xpft
+    set xp 13.5
+    set yp 155.85
+    place XMpcref sky130_fd_pr__pfet_01v8_lvt $xp $yp w 16 l 2 nf 4 viagt 100
+    rect nwell 13.0 146.2 [expr {$xp + 5.415}] [expr {$yp - 9.0}]
+
+    # gates joined along the bottom onto the tpc end of XRrp
+    rect m1 [expr {$xp - 4.415}] [expr {$yp - 8.435}] [expr {$xtp - 2.365}] [expr {$yp - 8.205}]
+
+    # sources (net2) low, drains (net3) high
+    for {set k 0} {$k <= 4} {incr k} {
+        via 1 [expr {$xp + ($k - 2) * 2.29}] [expr {$k % 2 ? $yp + 6.0 : $yp - 6.0}]
+    }
+    hwire m2 [expr {$yp - 6.0}] [expr {$xp - 4.58}] [expr {$xp + 4.58}]
+    hwire m2 [expr {$yp + 6.0}] [expr {$xp - 2.29}] $xdrain
+
+    # free ends at the bottom: XRrp tpc then tp, XRpft net6 then vdd
+    snake XRrp  [expr {$xtp - 1.245}]  154.45 10 4
+    snake XRpft [expr {$xpft + 0.415}] 152.95 7  2
+}
+
+proc idac::pside_nets {} {
+    variable pedges
+    lassign [lrange $pedges 2 9] xpline xptrim xdrain xtp xpft xnet9 xnet10 xnet7
+
+    # supplies: vss up the left edge, vdd down from the strap
+    rect m2 0.2 0.5 1.0 146.9
+    via 1 0.6 1.0
+    via 1 0.6 146.78
+    rect m1 0.2 146.5 37.0 147.06
+    rect m1 0.2 146.5 0.8 170.2
+    rect m1 0.2 169.64 37.05 170.2
+    rect m1 8.7 187.44 37.05 188.0
+    rect nwell 8.7 184.24 37.05 188.04
+    rect m1 8.2 164.565 37.0 165.3
+    rect m1 28.1 164.3 37.0 164.86
+    via 1 8.7 187.72
+    via 1 8.7 164.93
+    vwire m2 8.7 164.93 187.72
+    via 1 [expr {$xpft + 0.83}] 148.4
+    via 1 [expr {$xpft + 0.83}] 164.93
+    vwire m2 [expr {$xpft + 0.83}] 148.4 164.93
+
+    # tp from the array's gate lead to the port and XRrp
+    vwire m3 80.145 186.8 187.6
+    hwire m3 187.6 0.45 80.145
+    vwire m3 0.45 186.6 187.6
+    via 2 0.45 186.6
+    via 2 $xtp 187.6
+    tleave pa tp $xtp 187.6
+    tleave pa tp $xtp 148.4
+    via 1 $xtp 148.4
+
+    # tpc from the cascode gate line to XRrp, XMpcref and the port
+    set x [expr {$xtp - 2.49}]
+    via 1 $x 132.52
+    vwire m2 $x 132.52 148.4
+    via 1 $x 148.4
+    via 2 $x 147.8
+    hwire m3 147.8 0.45 $x
+    via 2 0.45 147.8
+
+    # net2 up from XMprefsw, net3 and net6 up to the row
+    via 1 15.105 136.4
+    vwire m2 15.105 136.4 149.85
+    tleave pa net3 $xdrain 161.85
+    tleave pa net6 $xpft 148.4
+    via 1 $xpft 148.4
+
+    # follower nets up to the row, jogging above the vdd line
+    foreach {net xlow xhigh y} [list net9 28.1 $xnet9 166.0 net10 32.55 $xnet10 166.8 net7 37.0 $xnet7 167.6] {
+        tleave pf $net $xlow $y
+        hwire m2 $y $xlow $xhigh
+        tleave pa $net $xhigh $y
+    }
+
+    # pline from the hold capacitor's lead, ptrim from the trim capacitor
+    via 2 69.855 188.4
+    hwire m3 188.4 $xpline 69.855
+    via 2 $xpline 188.4
+    tleave pa pline $xpline 188.4
+
+    # The tap sits at the bar's lower edge with its metal3 running down,
+    # because qtap's pad is too small and comes within 1.34 um of the MIM.
+    via 3 $xptrim 192.67
+    rect m3 [expr {$xptrim - 0.21}] 191.9 [expr {$xptrim + 0.21}] 192.83
+    via 2 $xptrim 192.1
+    tleave pa ptrim $xptrim 192.1
+
+    # control leads end on metal3 at the region's bottom edge
+    set x 1.6
+    foreach net {pon couple plink pref_on awake asleep pref_off plink_b trimmed pon_b} {
+        tleave pa $net $x 146.45
+        via 2 $x 146.45
+        rect m3 [expr {$x - 0.19}] 146.0 [expr {$x + 0.19}] 146.7
+        set x [expr {$x + 0.7}]
+    }
+    ptracks pa
+    ptracks pf
+}
+
+proc idac::pside {} {
+    pside_switches
+    pside_follower
+    pside_bias
+    pside_nets
+}
+
+# ------------------------------------------------------------
 # pins
 # ------------------------------------------------------------
 proc idac::pins {} {
@@ -822,13 +1007,15 @@ proc idac::pins {} {
         vdd  m1 0 [expr {$top - 2.0}] $right $top \
         vss  m1 0 0 $right 2.0]
     foreach {name x} {
-        iref 4.0  tn 6.0  tnc 8.0  tp 10.0  tpc 12.0
+        iref 4.0  tn 6.0  tnc 8.0
         ref 40.0  pd_n 45.2  rdy 50.4  trimmed 53.0  test_en 55.6
         code3 60.8  code2 86.8  code1 112.8  code0 138.8
         tcode3 158.0  tcode2 159.5  tcode1 161.0  tcode0 162.5
     } {
         lappend pins $name m2 [expr {$x - 0.13}] 0.0 [expr {$x + 0.13}] 0.5
     }
+    lappend pins tp  m2 0 186.47 0.6 186.73
+    lappend pins tpc m2 0 147.67 0.6 147.93
     lappend pins vtie m3 135.81 [expr {$top - 0.7}] 136.19 $top
     lappend pins vcm  m3 [expr {$right - 0.7}] 113.11 $right 113.49
     foreach {name layer x1 y1 x2 y2} $pins {
@@ -850,5 +1037,6 @@ proc draw_idac {} {
     idac::logic
     idac::supplies
     idac::outputs
+    idac::pside
     idac::pins
 }
