@@ -847,10 +847,15 @@ proc idac::pside_switches {} {
     variable tracks
     variable pedges
     set rowy(pa) 169.64
+
+    # The small devices leave room for two tracks below track 0, so
+    # this row has sixteen.
     set tracks(pa) {
-        pon -2  couple -1  plink 0  pref_on 1  awake 2  ptrim 3  pline 4
-        pbuf 5  tp 6  net22 7  asleep 8  net7 8  pref_off 9  plink_b 10
-        net10 10  trimmed 11  net3 11  couple_b 12  net9 12  pon_b 13  net6 -1
+        pon     -2   couple   -1   net6    -1   plink    0   pref_on  1
+        awake    2   ptrim     3   pline    4   pbuf     5   tp       6
+        net22    7   asleep    8   net7     8   pref_off 9   plink_b 10
+        net10   10   trimmed  11   net3    11   couple_b 12  net9    12
+        pon_b   13
     }
     set specs [list \
         {*}[inv Icpl couple couple_b] \
@@ -860,7 +865,7 @@ proc idac::pside_switches {} {
         {XMcptp   pfet_01v8_lvt 1    0.5  XMcptn   nfet_01v8_lvt 1    0.5  ptrim pbuf  ptrim pbuf  plink_b  plink} \
         {XMpfswp  pfet_01v8_lvt 1    0.35 XMpfswn  nfet_01v8_lvt 1    0.15 net9  pbuf  net9  pbuf  pon_b    pon} \
         {XMprefp  pfet_01v8_lvt 0.42 0.5  XMprefn  nfet_01v8_lvt 0.42 0.5  pbuf  tp    pbuf  tp    pref_off pref_on} \
-        {XMpdiodep pfet_01v8    1    0.5  XMpdioden nfet_01v8_lvt 1   0.5  tp    net3  tp    net3  asleep   awake} \
+        {XMpdiodep pfet_01v8    1    0.5  XMpdioden nfet_01v8_lvt 1    0.5 tp    net3  tp    net3  asleep   awake} \
         {XMpfinp  pfet_01v8_lvt 0.42 0.35 XMpfinn  nfet_01v8_lvt 0.42 0.15 tp    net10 tp    net10 pon_b    pon} \
         {XMpfe    pfet_01v8     2    0.15 -        -             0    0    net6  net7  -     -     pon_b    -}]
     set x 8.7
@@ -891,6 +896,9 @@ proc idac::pside_bias {} {
     set xp 13.5
     set yp 155.85
     place XMpcref sky130_fd_pr__pfet_01v8_lvt $xp $yp w 16 l 2 nf 4 viagt 100
+
+    # The well is joined to that of the P columns below, as the gap
+    # between them would be under the 1.27 um well spacing.
     rect nwell 13.0 146.2 [expr {$xp + 5.415}] [expr {$yp - 9.0}]
 
     # gates joined along the bottom onto the tpc end of XRrp
@@ -903,7 +911,7 @@ proc idac::pside_bias {} {
     hwire m2 [expr {$yp - 6.0}] [expr {$xp - 4.58}] [expr {$xp + 4.58}]
     hwire m2 [expr {$yp + 6.0}] [expr {$xp - 2.29}] $xdrain
 
-    # free ends at the bottom: XRrp tpc then tp, XRpft net6 then vdd
+    # resistors with both ends at the bottom (XRrp tpc and tp, XRpft net6 and vdd)
     snake XRrp  [expr {$xtp - 1.245}]  154.45 10 4
     snake XRpft [expr {$xpft + 0.415}] 152.95 7  2
 }
@@ -912,17 +920,21 @@ proc idac::pside_nets {} {
     variable pedges
     lassign [lrange $pedges 2 9] xpline xptrim xdrain xtp xpft xnet9 xnet10 xnet7
 
-    # supplies: vss up the left edge, vdd down from the strap
+    # vss up the left edge
     rect m2 0.2 0.5 1.0 146.9
     via 1 0.6 1.0
     via 1 0.6 146.78
-    rect m1 0.2 146.5 37.0 147.06
     rect m1 0.2 146.5 0.8 170.2
-    rect m1 0.2 169.64 37.05 170.2
-    rect m1 8.7 187.44 37.05 188.0
-    rect nwell 8.7 184.24 37.05 188.04
-    rect m1 8.2 164.565 37.0 165.3
-    rect m1 28.1 164.3 37.0 164.86
+
+    # rails of the switch row and the bias band
+    rect m1    0.2  146.5   37.0  147.06
+    rect m1    8.2  164.565 37.0  165.3
+    rect m1   28.1  164.3   37.0  164.86
+    rect m1    0.2  169.64  37.05 170.2
+    rect m1    8.7  187.44  37.05 188.0
+    rect nwell 8.7  184.24  37.05 188.04
+
+    # vdd down from the strap
     via 1 8.7 187.72
     via 1 8.7 164.93
     vwire m2 8.7 164.93 187.72
