@@ -839,6 +839,179 @@ proc idac::pins {} {
     select clear
 }
 
+# ------------------------------------------------------------
+# N side: reference filter, hold capacitors and N follower
+# ------------------------------------------------------------
+# One slot row level with logic row 3, the hold and filter capacitors
+# below it, and the three resistors under the hold capacitor.
+proc idac::nside {} {
+    variable rowy
+    variable tracks
+    variable span
+    set rowy(n) 41.0
+    set tracks(n) {
+        net16 0 nbuf 0  net13 1 nline 1  net12 2 tn 2
+        net14 3 net15 3  tnc 4
+        non 5 non_b 6 nref_on 7 nref_off 8
+        nlink 9 nlink_b 10 nclink 11 nclink_b 12  tncu 13
+    }
+
+    # follower left of the vss feed, switches right of it
+    set follower {
+        {XMnfd pfet_01v8_lvt 2 2 XMnfi nfet_01v8_lvt 4 2 vdd net12 net14 net12 net12 net16}
+        {XMnfm pfet_01v8_lvt 2 2 XMnfo nfet_01v8_lvt 4 2 vdd net13 net14 net13 net12 net13}
+        {- pfet_01v8 0.42 0.15 XMnfe nfet_01v8 1 0.15 - - net14 net15 - non}
+    }
+    set switches {
+        {XMnfinp pfet_01v8 0.42 0.15 XMnfinn nfet_01v8 0.42 0.15 tn net16 tn net16 non_b non}
+        {XMnfswp pfet_01v8 0.42 0.15 XMnfswn nfet_01v8 0.42 0.15 net13 nbuf net13 nbuf non_b non}
+        {XMnrefp pfet_01v8_lvt 0.42 0.5 XMnrefn nfet_01v8_lvt 0.42 0.5 tn nbuf tn nbuf nref_off nref_on}
+        {XMnlinkp pfet_01v8_lvt 0.42 0.5 XMnlinkn nfet_01v8_lvt 0.42 0.5 nline nbuf nline nbuf nlink_b nlink}
+        {XMnclinkp pfet_01v8_lvt 0.42 0.5 XMnclinkn nfet_01v8_lvt 0.42 0.5 tncu tnc tncu tnc nclink_b nclink}
+    }
+    srow n 9.68 [concat $follower $switches]
+
+    # gate leads to the right edge for the logic
+    foreach net {non non_b nref_on nref_off nlink nlink_b nclink nclink_b} {
+        tspan n $net 38.5
+    }
+
+    # hold capacitor with the resistors beneath it
+    place XCcnhold sky130_fd_pr__cap_mim_m3_1 26.2 15.5 w 22 l 22
+    snake XRrn   19.0  15.5  15   8
+    snake XRriso 24.37 13.0  10   2
+    snake XRnft  28.08 14.75 13.5 4
+    foreach x {16.095 21.905 23.955 24.785 26.835} {
+        vvia $x 7.0
+    }
+    rect m1 21.78 6.885 24.08 7.115
+
+    # resistor rings and XRnft's far end onto the vss strap
+    rect m1 22.5 5.24 30.0 5.47
+    rect m1 29.2 5.3 29.45 6.2
+    vvia 29.325 5.35
+    vwire m2 29.325 1.0 5.35
+    via 1 29.325 1.0
+
+    # hold capacitor's bottom plate to the vss strap
+    via 2 37.0 10.0
+    vwire m2 37.0 1.0 10.0
+    via 1 37.0 1.0
+
+    # filter and cascode capacitors, bottom plates joined onto the feed
+    place XCcnc  sky130_fd_pr__cap_mim_m3_1  8.23 33.1 w 10 l 10
+    place XCcncas sky130_fd_pr__cap_mim_m3_1 21.43 33.1 w 10 l 10
+    rect m3 14.1 27.9 15.6 38.3
+    via 2 14.83 33.1
+    rect m2 14.0 32.92 14.97 33.28
+
+    # top plates: nline up the E/F gap, tnc and tncu above the capacitors
+    rect m4 31.98 26.0 32.58 31.0
+    via 3 32.28 30.7
+    via 2 32.28 30.2
+    rect m3 32.09 30.0 32.47 30.9
+    tdrop n nline 32.28 30.2
+    foreach x {10.0 25.0} {
+        rect m4 [expr {$x - 0.3}] 37.8 [expr {$x + 0.3}] 40.2
+        via 3 $x 40.0
+    }
+    hwire m3 40.0 10.0 21.905
+    hwire m3 40.0 25.0 29.33
+
+    # pins along the bottom edge
+    foreach x {4.0 6.0 8.0} y {1.5 2.2 2.9} xr {24.785 16.095 21.905} {
+        vwire m2 $x 0.18 $y
+        via 2 $x $y
+        hwire m3 $y $x $xr
+        via 2 $xr $y
+        vwire m2 $xr $y 7.0
+    }
+
+    # resistor ends into the row
+    vwire m2 21.905 7.0 40.0
+    via 2 21.905 40.0
+    via 2 18.58 40.0
+    tdrop n tnc 18.58 40.0
+    vwire m2 16.095 7.0 40.8
+    via 2 16.095 40.8
+    hwire m3 40.8 16.095 23.78
+    via 2 23.78 40.8
+    tdrop n tn 23.78 40.8
+    vwire m2 26.835 7.0 39.5
+    hwire m2 39.5 26.835 26.38
+    tdrop n net15 26.38 39.5
+    via 2 29.33 40.0
+    tdrop n tncu 29.33 40.0
+
+    # nets that leave the row upwards
+    tdrop n tn    36.8 67.2
+    tdrop n tnc   36.0 65.6
+    tdrop n nline 32.28 66.4
+    tdrop n tncu  19.7 100.225
+    foreach {x y} {36.0 65.6 32.28 66.4} {
+        via 2 $x $y
+    }
+
+    # rails: vss onto the feed, vdd from the end of logic row 1
+    set x1 9.68
+    rect m1 $x1 41.0 39.05 41.56
+    rect m1 $x1 58.8 39.05 59.36
+    rect nwell $x1 55.3 35.23 59.4
+    via 1 14.13 41.28
+    rect m1 38.75 20.8 40.0 21.36
+    vwire m2 38.9 21.08 59.08
+    via 1 38.9 21.08
+    via 1 38.9 59.08
+    ntracks n
+}
+
+# tracks of a row drawn outside the logic rows
+proc idac::ntracks {row} {
+    variable span
+    set used {}
+    foreach key [::array names span [list $row *]] {
+        lassign $span($key) xa xb
+        set xb [expr {max($xb, $xa + 0.3)}]
+        foreach i [tk $row [lindex $key 1]] {
+            foreach {j x1 x2 other} $used {
+                if {$i == $j && $xa < $x2 + 0.8 && $x1 < $xb + 0.8} {
+                    error "row $row track $i: [lindex $key 1] meets $other"
+                }
+            }
+            lappend used $i $xa $xb [lindex $key 1]
+            hwire m3 [ty $row $i] $xa $xb
+        }
+    }
+}
+
+# ------------------------------------------------------------
+# N side: leads to the arrays and the reference cascode
+# ------------------------------------------------------------
+proc idac::nleads {} {
+    variable ync
+
+    # nline down the array's gate lead
+    hwire m3 66.4 32.28 64.855
+    vwire m3 64.855 66.4 68.56
+
+    # tn on metal2 under the nline lead
+    hwire m2 67.2 36.8 86.0
+    vwire m2 86.0 67.2 68.75
+    via 2 86.0 68.75
+
+    # tnc to the gate of XMncref
+    set yg [expr {$ync - 1.275}]
+    hwire m3 65.6 36.0 143.5
+    via 2 143.5 65.6
+    vwire m2 143.5 65.6 $yg
+    via 1 143.5 $yg
+    rect m1 136.0 [expr {$yg - 0.115}] 143.63 [expr {$yg + 0.115}]
+
+    # tncu up to the cascode gate line
+    via 1 19.7 $yg
+    rect m1 19.5 [expr {$yg - 0.115}] 20.1 [expr {$yg + 0.115}]
+}
+
 proc draw_idac {} {
     load idac
     box values 0 0 0 0
@@ -851,4 +1024,6 @@ proc draw_idac {} {
     idac::supplies
     idac::outputs
     idac::pins
+    idac::nside
+    idac::nleads
 }
