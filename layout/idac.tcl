@@ -1012,6 +1012,104 @@ proc idac::nleads {} {
     rect m1 19.5 [expr {$yg - 0.115}] 20.1 [expr {$yg + 0.115}]
 }
 
+# ------------------------------------------------------------
+# timer: resistors to their capacitors, reset switches
+# ------------------------------------------------------------
+proc idac::timer {} {
+    variable rowy
+    variable tracks
+    set rowy(t) 192.0
+    set tracks(t) {net24 0 net25 1 asleep 2 net23 3}
+
+    # reset switches in a short row against the right rails
+    srow t 148.0 {
+        {XMwdlyp pfet_01v8 0.84 0.15 XMwdlyn nfet_01v8 0.42 0.15 vdd net23 vss net24 asleep asleep}
+        {- pfet_01v8 0.84 0.15 XMwdnn nfet_01v8 0.42 0.15 - - vss net25 - asleep}
+    }
+    foreach net {net24 net25 asleep} {
+        tspan t $net 164.0
+    }
+
+    # net24: XRwdly's lower end and XCcwdly's top plate. The plate is
+    # tapped 0.6 um below its bar because metal3 at the bar's height
+    # would sit closer than 1.34 um to the capacitor.
+    foreach x {112.6 136.4} {
+        rect m4 [expr {$x - 0.3}] 191.3 [expr {$x + 0.3}] 192.2
+        via 3 $x 191.6
+    }
+    hwire m3 191.6 105.04 112.6
+    via 2 105.04 191.6
+    vwire m2 105.04 191.6 197.0
+    vvia 105.04 197.0
+    hwire m3 191.6 136.4 147.6
+    via 2 147.6 191.6
+    tdrop t net24 147.6 191.6
+
+    # net25: XCcwdn's bar runs right under the bottom plate's contact
+    # strip to the gap between the timer capacitors, the one place where
+    # metal3 clears XCcwdn, XCcwdly and XCcphold
+    rect m4 92.0 216.5 101.9 217.0
+    via 3 101.68 216.75
+    vvia 90.385 219.0
+    hwire m2 219.0 90.385 101.68
+    via 2 101.68 219.0
+    vwire m3 101.68 216.75 237.0
+    hwire m3 237.0 101.68 154.4
+    via 2 154.4 237.0
+    tdrop t net25 154.4 237.0
+
+    # net23: the two free ends under the capacitors, then to the pfet
+    vvia 124.96 231.0
+    vvia 74.615 219.0
+    hwire m2 231.0 74.615 124.96
+    vwire m2 74.615 219.0 231.0
+    vwire m2 124.96 231.0 236.2
+    via 2 124.96 236.2
+    hwire m3 236.2 124.96 153.6
+    via 2 153.6 236.2
+    tdrop t net23 153.6 236.2
+
+    # resistor rings onto the bottom plates between capacitor units
+    stack 125.0 195.35
+    rect m3 82.3 251.5 82.7 252.85
+    stack 82.5 252.65
+
+    rails t 148.0 153.2
+}
+
+# ------------------------------------------------------------
+# servo: tie and dump switches at the end of the channel
+# ------------------------------------------------------------
+# The dump net and vcm share the channel's middle track, dump on the
+# left and vcm on the right.
+proc idac::servo {} {
+    variable rowy
+    variable tracks
+    variable yc
+    set rowy(s) 105.7
+    set tracks(s) {awake 0 tie 1 dump 4 vcm 4 vtie 6 asleep 8 untie 9}
+    set xs [srow s 137.0 {
+        {XMdmpp pfet_01v8_lvt 2 0.35 XMdmpn nfet_01v8_lvt 2 0.15 dump vcm dump vcm asleep awake}
+        {XMtiep pfet_01v8_lvt 2 0.35 XMtien nfet_01v8_lvt 2 0.15 vcm vtie vcm vtie untie tie}
+    }]
+
+    # channel's dump line, vcm to its pin, gate leads for the logic
+    tspan s dump 130.0
+    tspan s vcm 169.8
+    foreach net {awake tie asleep untie} {
+        tspan s $net 165.0
+    }
+
+    # vtie down the right side from its top line
+    hwire m3 253.5 136.0 166.8
+    via 2 166.8 253.5
+    tdrop s vtie 166.8 253.5
+
+    set x2 [expr {[lindex $xs end] + 1.4}]
+    rect nwell 137.0 [expr {$rowy(s) + 14.2}] $x2 [expr {$rowy(s) + 14.6}]
+    rails s 137.0 $x2
+}
+
 proc draw_idac {} {
     load idac
     box values 0 0 0 0
@@ -1026,4 +1124,6 @@ proc draw_idac {} {
     idac::pins
     idac::nside
     idac::nleads
+    idac::timer
+    idac::servo
 }
