@@ -711,13 +711,15 @@ proc idac::logic {} {
     variable span
     ::array unset span
     set rowy(1) 3.0
+    # A gate pair of opposite nets needs the nfet's net on a track below
+    # the pfet's, so one net of each pair has a track on either side.
     set tracks(1) {
-        ck {0 2} ckb {1 3} test_b {4 6} test_buf {5 7}
-        ref 8 pd_n 8 rdy 8 trimmed 8 test_en 8
-        asleep 9 awake 10 rdy_b 11 trim_b 12
+        mopen_b {0 2}  mopen 1  test_buf {3 5}  test_b 4  sopen_b {6 8}  sopen 7
+        ref 9  pd_n 9  rdy 9  trimmed 9  test_en 9
+        ckb 10  ck 11  trim_b 11  asleep 12  awake 13  rdy_b 14
     }
     foreach i {3 2 1 0} {
-        foreach {net t} {sel 8 mfb 8 q 8 mst 9 qb 9 code 9 mstb 10 tcode 10 slv 11} {
+        foreach {net t} {sel 9 mst 9 slv 9 code 10 tcode 10 mstb 10 q 10 mfb 11 qb 11} {
             dict set tracks(1) $net$i $t
         }
     }
@@ -735,14 +737,14 @@ proc idac::logic {} {
         lappend specs \
             {*}[tgate2 XMmxan_$i XMmxap_$i code$i sel$i test_b test_buf] \
             {*}[tgate2 XMmxbn_$i XMmxbp_$i tcode$i sel$i test_buf test_b] \
-            {*}[tgate2 XMmsn_$i XMmsp_$i sel$i mst$i ckb ck] \
+            {*}[tgate2 XMmsn_$i XMmsp_$i sel$i mst$i mopen mopen_b] \
             {*}[inv Ims_$i mst$i mstb$i] \
             {*}[inv Imf_$i mstb$i mfb$i] \
-            {*}[tgate2 XMmfn_$i XMmfp_$i mfb$i mst$i ck ckb] \
-            {*}[tgate2 XMsln_$i XMslp_$i mstb$i slv$i ck ckb] \
+            {*}[tgate2 XMmfn_$i XMmfp_$i mfb$i mst$i mopen_b mopen] \
+            {*}[tgate2 XMsln_$i XMslp_$i mstb$i slv$i sopen sopen_b] \
             {*}[inv Isl_$i slv$i q$i] \
             {*}[inv Isf_$i q$i qb$i] \
-            {*}[tgate2 XMsfn_$i XMsfp_$i qb$i slv$i ckb ck]
+            {*}[tgate2 XMsfn_$i XMsfp_$i qb$i slv$i sopen_b sopen]
     }
     set xs [srow 1 40.0 $specs]
 
@@ -761,7 +763,6 @@ proc idac::logic {} {
         via 2 $x $yb
         tdrop 1 tcode$i $x $yb
     }
-    rails 1 40.0 [expr {[lindex $xs end] + 1.3}]
 }
 
 # ------------------------------------------------------------
@@ -1309,6 +1310,201 @@ proc idac::servo {} {
     rails s 137.0 $x2
 }
 
+# ------------------------------------------------------------
+# sequencing logic: rows 2 and 3
+# ------------------------------------------------------------
+# metal2 lane at x onto the tracks of a net in the rows listed, and on
+# to y if given. It lands on every track of the net, because a net's
+# tracks meet only at its own columns.
+proc idac::lane {net x rows {y {}}} {
+    set ys [expr {$y eq "" ? {} : [list $y]}]
+    foreach row $rows {
+        foreach i [tk $row $net] {
+            lappend ys [ty $row $i]
+        }
+        tspan $row $net $x
+    }
+    foreach yv $ys {
+        via 2 $x $yv
+    }
+    vwire m2 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+proc idac::seq {} {
+    variable rowy
+    variable tracks
+    set rowy(2) 22.0
+    set rowy(3) 41.0
+
+    # tracks by index, from the lowest
+    set tracks(2) {
+        awake      -2  ckb        -2  ref        -2  led_b      -1
+        net24      -1  net52      -1  net53      -1  net54      -1
+        led         0  tie         0  asleep      1  net26       2
+        net39       2  net40       2  net44       2  net45       2
+        net55       2  ppre_d      2  rdy         2  trim_d      2
+        wake_n      2  mopen_b     3  net43       3  ppre        3
+        servo_bd    3  trimmed     4  mopen       5  wake_n_b    5
+        wake_slow   5  sopen       6  wake_b      6  net25       7
+        sopen_b     7  plink       8  trim_b      8  net50       9
+        net51      10  untie      12  net27      13  net28      13
+        net58      13  ppre_b     13  servo_b    13
+    }
+    set tracks(3) {
+        asleep     -2  net29      -2  net33      -2  ck         -1
+        led        -1  net38      -1  plink      -1  ppre_d     -1
+        couple      0  pd_n        0  ppre        0  pref_off    0
+        net32       1  net37       1  net41       1  npre        1
+        pon         1  pref_on     1  trim_d      1  npre_d      2
+        trimmed     3  rdy_b       4  net35       5  non         5
+        wake_n      5  net30       6  net36       6  non_b       6
+        wake_n_b    6  net31       7  nref_on     7  led_b       8
+        nref_off    8  nlink       9  nlink_b    10  nclink     11
+        nclink_b   12  net34      13  net42      13  net46      13
+        net47      13  net48      13  net49      13  npre_b     13
+        plink_b    13  pon_b      13
+    }
+
+    # row 2: LED latch and the flip-flop clocks, servo and tie, timer
+    # inverters, P precharge delay, trim delay
+    srow 2 40.0 [concat \
+        [nor Gledb led_b {ref led} net27] \
+        [nor Gled led {led_b asleep} net28] \
+        [inv Imop1 led_b mopen_b] \
+        [inv Imop2 mopen_b mopen] \
+        [nor Gsop sopen {ckb mopen} net58] \
+        [inv Isop sopen sopen_b] \
+        [nand Gsrv servo_b {led rdy trim_b} {net50 net51}] \
+        [nand Gtie untie {servo_b servo_bd} net55] \
+        [inv Itie untie tie] \
+        [inv Isd1 servo_b net52 1] \
+        [inv Isd2 net52 net53 1] \
+        [inv Isd3 net53 net54 1] \
+        [inv Isd4 net54 servo_bd 1] \
+        [inv Iwdly net24 net26 1] \
+        [inv Iwdly2 net26 wake_slow] \
+        [inv Iwake wake_slow wake_b] \
+        [inv Iwdn net25 wake_n_b 1] \
+        [inv Iwdn2 wake_n_b wake_n] \
+        [nand Gppre ppre_b {plink wake_b} net39] \
+        [inv Ippre ppre_b ppre] \
+        [inv Ipp1 ppre net40 1] \
+        [inv Ipp2 net40 ppre_d 1] \
+        [inv Itd1 trimmed net43 1] \
+        [inv Itd2 net43 net44 1] \
+        [inv Itd3 net44 net45 1] \
+        [inv Itd4 net45 trim_d 1]]
+
+    # row 3: N-side controls on the tracks of the N-side row, N and P
+    # precharge gates, the coupling NOR
+    srow 3 40.0 [concat \
+        [nand Gnlk nlink_b {ck pd_n} net29] \
+        [inv Inlk nlink_b nlink] \
+        [nand Gnon non_b {npre npre_d} net33] \
+        [inv Inon non_b non] \
+        [nor Gnoff nref_on {npre npre_d} net34] \
+        [inv Inoff nref_on nref_off] \
+        [nand Gnclk nclink_b {ck pd_n wake_n} {net35 net36}] \
+        [inv Inclk nclink_b nclink] \
+        [nand Gnpre npre_b {ck pd_n wake_n_b} {net30 net31}] \
+        [inv Inpre npre_b npre] \
+        [inv Ind1 npre net32 1] \
+        [inv Ind2 net32 npre_d 1] \
+        [nand Gplk plink_b {led pd_n rdy_b} {net37 net38}] \
+        [inv Iplk plink_b plink]]
+
+    # The gap puts the boundaries from here on over those of row 2, for
+    # the lanes of plink and ppre_d.
+    srow 3 102.3 [concat \
+        [nand Gpon pon_b {ppre ppre_d} net41] \
+        [inv Ipon pon_b pon] \
+        [nor Gpoff pref_on {ppre ppre_d} net42] \
+        [inv Ipoff pref_on pref_off] \
+        [nor Gcpl couple {rdy_b trimmed trim_d led_b asleep} {net46 net47 net48 net49} 2.1 0.84]]
+    foreach net {non non_b nref_on nref_off nlink nlink_b nclink nclink_b} {
+        tspan 3 $net 38.5
+    }
+
+    # the NOR5's wide pfets reach below the row's well
+    rect nwell 117.9 55.3 130.9 55.7
+
+    # lanes from row 1, on the slot boundaries that the rows share; the
+    # input pins' own columns carry on upwards
+    foreach {net x rows} {
+        ref      40.0 {1 2}     ckb      42.6 {1 2}     pd_n     45.2 {1 3}
+        ck       47.8 {1 3}     rdy      50.4 {1 2}     trimmed  53.0 {1 2 3}
+        asleep   55.6 {1 2 3}   awake    58.2 {1 2}     rdy_b    60.8 {1 3}
+        trim_b   63.4 {1 2}     mopen_b  66.0 {1 2}     mopen    68.6 {1 2}
+        sopen    71.2 {1 2}     sopen_b  73.8 {1 2}
+    } {
+        lane $net $x $rows
+    }
+
+    # lanes from row 2 to row 3
+    foreach {net x} {
+        led 76.4  led_b 79.0  ppre 96.27  wake_n 98.87  wake_n_b 101.47
+        plink 104.9  ppre_d 125.67  trim_d 136.4
+    } {
+        lane $net $x {2 3}
+    }
+}
+
+proc idac::seq_wires {} {
+    variable tracks
+
+    # P-side controls: up from row 3 into a band of metal3 above it,
+    # west to the stub columns and up the left edge to the stubs
+    set y 56.9
+    foreach {net x xstub} {
+        trimmed   53.0  7.2    asleep    55.6  5.1    awake     58.2  4.4
+        plink_b   93.1  6.5    plink    100.9  3.0    pon_b    104.3  7.9
+        pon      109.5  1.6    pref_on  114.7  3.7    pref_off 117.3  5.8
+        couple   130.3  2.3
+    } {
+        set row [expr {[dict exists $tracks(3) $net] ? 3 : 2}]
+        vwire m2 $x [ty $row [lindex [tk $row $net] 0]] $y
+        via 2 $x $y
+        hwire m3 $y $xstub $x
+        via 2 $xstub $y
+        vwire m2 $xstub $y 146.45
+        set y [expr {$y + 0.75}]
+    }
+
+    # servo switch gates, awake and asleep up the right side to the
+    # tracks of the servo and timer rows
+    foreach {net x y} {
+        tie 147.9 110.9  untie 150.5 117.3  awake 153.1 110.1
+        net24 164.4 196.4  net25 165.2 197.2  asleep 166.0 198.0
+    } {
+        set yt [ty 2 [lindex [tk 2 $net] 0]]
+        via 2 $x $yt
+        tspan 2 $net $x
+        vwire m2 $x $yt $y
+        via 2 $x $y
+    }
+
+    # the P sleep switches' gate line and XMpsinksw's gate join asleep
+    # and awake on their way to the stubs
+    via 2 5.1 134.58
+    hwire m3 134.58 5.1 21.4
+    stack 21.4 134.58
+    rect m1 15.27 102.66 15.73 103.45
+    stack 15.5 103.25
+    hwire m3 103.25 4.4 15.5
+    via 2 4.4 103.25
+
+    # servo and timer tracks out to the lanes
+    hwire m3 116.5 165.0 166.0
+    via 2 166.0 116.5
+    foreach {y x} {196.4 164.4  197.2 165.2  198.0 166.0} {
+        hwire m3 $y 164.0 $x
+    }
+
+    rails 1 40.0 164.8
+    rails 2 40.0 136.0
+    rails 3 40.0 130.9
+}
+
 proc draw_idac {} {
     load idac
     box values 0 0 0 0
@@ -1326,4 +1522,6 @@ proc draw_idac {} {
     idac::nleads
     idac::timer
     idac::servo
+    idac::seq
+    idac::seq_wires
 }
