@@ -856,7 +856,7 @@ proc idac::nside {} {
         nlink 9 nlink_b 10 nclink 11 nclink_b 12  tncu 13
     }
 
-    # follower left of the vss feed, switches right of it
+    # follower first, so that a slot edge falls on the vss feed at x 14.13
     set follower {
         {XMnfd pfet_01v8_lvt 2 2 XMnfi nfet_01v8_lvt 4 2 vdd net12 net14 net12 net12 net16}
         {XMnfm pfet_01v8_lvt 2 2 XMnfo nfet_01v8_lvt 4 2 vdd net13 net14 net13 net12 net13}
