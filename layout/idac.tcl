@@ -1505,6 +1505,164 @@ proc idac::seq_wires {} {
     rails 3 40.0 130.9
 }
 
+# ------------------------------------------------------------
+# on/off gates: NAND of q and awake per bit, then inverters
+# ------------------------------------------------------------
+# Three slot rows right of the P array. Each bit owns two slot widths
+# from x 141.4 + 5.2 * (3 - bit), with its inverters in the lowest
+# row, the out NAND above them and the dump NAND on top.
+proc idac::obase {bit} {
+    return [expr {141.4 + 5.2 * (3 - $bit)}]
+}
+
+proc idac::onoff_rows {} {
+    variable rowy
+    variable tracks
+    set rowy(oi) 127.0
+    set rowy(on) 146.0
+    set rowy(od) 165.0
+
+    # pout3 and pout0 run west on tracks of their own
+    set tracks(oi) {pout3 0  pout0 1}
+    set tracks(on) {awake 7}
+    set tracks(od) {awake 7}
+    set inverters {}
+    set outs {}
+    set dumps {}
+    foreach bit {3 2 1 0} {
+        if {$bit == 1 || $bit == 2} {
+            dict set tracks(oi) pout$bit 3
+        }
+        dict set tracks(oi) pdmp$bit    3
+        dict set tracks(oi) nout$bit    5
+        dict set tracks(oi) ndmp$bit    5
+        dict set tracks(on) net56_$bit  1
+        dict set tracks(on) pout$bit    3
+        dict set tracks(on) q$bit       5
+        dict set tracks(od) net57_$bit  1
+        dict set tracks(od) pdmp$bit    3
+        dict set tracks(od) qb$bit      5
+        lappend inverters {*}[inv Ion$bit pout$bit nout$bit] {*}[inv Iod$bit pdmp$bit ndmp$bit]
+        lappend outs  {*}[nand Gon$bit pout$bit [list q$bit awake]  net56_$bit]
+        lappend dumps {*}[nand God$bit pdmp$bit [list qb$bit awake] net57_$bit]
+    }
+    srow oi 141.4 $inverters
+    srow on 141.4 $outs
+    srow od 141.4 $dumps
+}
+
+proc idac::onoff_leads {} {
+    variable rowy
+    variable ync
+    variable yswp
+
+    # q and qb east on free tracks of row 1, up the boundaries of their bit
+    foreach {bit xq tq tqb} {
+        3  81.0  -2 -1
+        2 107.0  12 13
+        1 133.0  14 15
+        0 159.0  -2 -1
+    } {
+        set base [obase $bit]
+        foreach net [list q$bit qb$bit] x [list $xq [expr {$xq + 2.6}]] \
+                t [list $tq $tqb] row {on od} dx {2.6 5.2} {
+            set xlane [expr {$base + $dx}]
+            set yt [ty 1 $t]
+            via 2 $x $yt
+            hwire m3 $yt $x $xlane
+            if {$net ne "q3"} {
+                lane $net $xlane $row $yt
+                continue
+            }
+
+            # q3 hops over the tn lead on metal3
+            via 2 $xlane $yt
+            vwire m2 $xlane $yt 101.3
+            via 2 $xlane 101.3
+            vwire m3 $xlane 101.3 102.7
+            lane $net $xlane $row 102.7
+        }
+    }
+
+    # awake from the servo row's track
+    lane awake 163.5 {on od} [ty s 0]
+
+    foreach bit {3 2 1 0} {
+        set base [obase $bit]
+        set ypout [expr {$yswp + 1.32 + 0.7 * $bit}]
+        set ypdmp [expr {$yswp + 1.32 + 0.7 * ($bit + 4)}]
+
+        # inverter outputs down to the N buses
+        foreach x [list [expr {$base + 2.0}] [expr {$base + 4.6}]] bus [list $bit [expr {$bit + 4}]] {
+            set yb [expr {$ync + 2.6 + 0.7 * $bus}]
+            hwire m3 $yb 130.0 $x
+            via 2 $x $yb
+            vwire m2 $x $yb [expr {$rowy(oi) + 0.97}]
+        }
+
+        # dump NAND straight down through the out row
+        set x [expr {$base + 3.2}]
+        hwire m3 $ypdmp 130.0 $x
+        lane pdmp$bit $x {oi od} $ypdmp
+
+        # out NAND jogs under its row onto the inverter's input column
+        set xout [expr {$base + 2.0}]
+        set xin  [expr {$base + 0.6}]
+        set yj   [expr {$rowy(on) - 0.4}]
+        vwire m2 $xout $yj [expr {$rowy(on) + 0.97}]
+        via 2 $xout $yj
+        hwire m3 $yj $xin $xout
+        via 2 $xin $yj
+        if {$bit == 1 || $bit == 2} {
+            hwire m3 $ypout 130.0 $xin
+            lane pout$bit $xin oi $ypout
+            vwire m2 $xin $ypout $yj
+        } else {
+            tleave oi pout$bit $xin $yj
+        }
+    }
+
+    # P bus 0 cannot pass the servo row's untie track and the servo
+    # slots cover bit 3's input column, so pout0 and pout3 come down
+    # west of the servo row
+    foreach bit {3 0} x {139.8 136.4} {
+        set yp [expr {$yswp + 1.32 + 0.7 * $bit}]
+        hwire m3 $yp 130.0 $x
+        via 2 $x $yp
+        tleave oi pout$bit $x $yp
+    }
+
+    rails oi 141.4 162.2
+    rails on 141.4 162.2
+    rails od 141.4 162.2
+}
+
+# ------------------------------------------------------------
+# cascode of the P reference's sink
+# ------------------------------------------------------------
+proc idac::psinkc {} {
+    place XMpsinkc sky130_fd_pr__nfet_01v8 10.6 113.0 w 16 l 1 nf 1 topc 0 botc 1
+
+    # tnc west along its lead, then up the gap left of the N array's
+    # slot tracks
+    hwire m3 65.6 7.8 36.0
+    vwire m3 7.8 65.6 100.6
+    hwire m3 100.6 7.8 10.6
+    via 2 10.6 100.6
+    vwire m2 10.6 100.6 104.88
+    via 1 10.6 104.88
+
+    # net4 from the free stripe of XMpsinksw
+    rect m1 15.78 101.35 16.75 101.65
+    rect m1 16.45 101.35 16.75 107.0
+    rect m1 11.13 106.7  16.75 107.0
+
+    # tpc up to its lead from the port
+    vvia 9.955 120.8
+    vwire m2 9.955 120.8 147.8
+    via 2 9.955 147.8
+}
+
 proc draw_idac {} {
     load idac
     box values 0 0 0 0
@@ -1524,4 +1682,7 @@ proc draw_idac {} {
     idac::servo
     idac::seq
     idac::seq_wires
+    idac::onoff_rows
+    idac::onoff_leads
+    idac::psinkc
 }
