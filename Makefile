@@ -15,9 +15,9 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem --rcfile design/xschemrc -n -s -q -x \
                --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all kit netlists rtl typ corners mc tester crossings test unit clean
+.PHONY: all kit netlists rtl gds layout png typ corners mc tester crossings test unit clean
 
-all: netlists rtl
+all: netlists rtl gds
 
 # ------------------------------------------------------------
 # kit check
@@ -44,6 +44,28 @@ build/core/tia_core.spice: design/tia_core.spice $(CORE_CELLS:%=build/xschem/%.s
 	cat $^ > $@
 
 # ------------------------------------------------------------
+# drawn core: Magic draws it, signoff checks and extracts it
+# ------------------------------------------------------------
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+gds: build/layout/tia_core.gds
+
+build/layout/tia_core.gds: layout/tia_core.tcl $(CORE_CELLS:%=layout/%.tcl) | kit
+	@mkdir -p build/layout
+	$(MAGIC) layout/tia_core.tcl > build/layout/tia_core.log 2>&1 || { tail -20 build/layout/tia_core.log >&2; exit 1; }
+	@test -s $@ || { echo "error: Magic wrote no $@" >&2; exit 1; }
+
+layout: netlists gds
+	$(SIGNOFF) run signoff/core.toml --only drc,lvs
+	$(SIGNOFF) extract signoff/core.toml tia_core
+
+# picture of the drawn core for the README; needs the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+png: build/layout/tia_core.gds
+	$(KLAYOUT_PYTHON) tools/layout_png.py $< tia_core doc/tia_core.png \
+	    --lyp $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+
+# ------------------------------------------------------------
 # sequencer for d_cosim
 # ------------------------------------------------------------
 rtl: build/seq.vvp
@@ -55,26 +77,26 @@ build/seq.vvp: rtl/seq.sv
 # ------------------------------------------------------------
 # runs
 # ------------------------------------------------------------
-typ: netlists rtl
+typ: netlists rtl gds
 	$(SIGNOFF) sim $(CONFIG) cycle --corner tt --samples 0
 
-corners: netlists rtl
+corners: netlists rtl gds
 	$(SIGNOFF) sim $(CONFIG) cycle --samples 0
 
-mc: netlists rtl
+mc: netlists rtl gds
 	$(SIGNOFF) sim $(CONFIG) cycle --corner tt
 
-tester: netlists rtl
+tester: netlists rtl gds
 	$(SIGNOFF) sim $(CONFIG) tester
 
 # each block's shortest bench at the crossing corners, outside CI
-crossings: netlists rtl
+crossings: netlists rtl gds
 	$(PYTHON) tools/crossings.py --signoff $(SIGNOFF)
 
 # ------------------------------------------------------------
 # tests: sign-off of every configuration, then the project's own
 # ------------------------------------------------------------
-test: netlists rtl
+test: netlists rtl gds
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

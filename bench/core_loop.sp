@@ -5,6 +5,7 @@ puffin-tia core_loop: loop gain of the drawn core with its bias
 * Double injection at the oa/fb port pair as in stab.sp, on the 1 uA
 * and 10 uA ranges, differential and common mode.
 .include design/tia_core.spice
+.include build/xschem/bias.spice
 
 vdd vdd 0 {vdd}
 

@@ -15,10 +15,4 @@ xfb  pda pdk fb_p fb_n rng1 rng0 ref trimmed run vtie vdd vss tia_fb
 xdac pda pdk vtie vcm iref ref pd_n rdy trimmed test_en code3 code2 code1 code0
 +    tcode3 tcode2 tcode1 tcode0 tn tnc tp tpc vdd vss idac
 
-* estimated wire loads, removed once drawn
-xwpa pda  vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-xwpk pdk  vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-xwfp fb_p vss sky130_fd_pr__cap_mim_m3_1 W=7  L=7  MF=1 m=1
-xwfn fb_n vss sky130_fd_pr__cap_mim_m3_1 W=7  L=7  MF=1 m=1
-
 .ends tia_core
