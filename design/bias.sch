@@ -166,8 +166,11 @@ N 3440 80 3440 300 {}
 N 3440 300 3440 760 {}
 N 3100 300 3440 300 {}
 N 3480 50 3480 0 {}
-N 3480 790 3480 1000 {}
+N 3480 790 3480 870 {}
+N 3480 930 3480 1000 {}
 N 3480 110 3480 400 {}
+N 3580 50 3580 0 {}
+N 3580 110 3580 400 {}
 N 3480 400 3480 730 {}
 N 3720 50 3720 0 {}
 N 3720 790 3720 1000 {}
@@ -239,7 +242,8 @@ N 2240 0 2700 0 {}
 N 2700 0 2900 0 {}
 N 2900 0 3100 0 {}
 N 3100 0 3480 0 {}
-N 3480 0 3720 0 {}
+N 3480 0 3580 0 {}
+N 3580 0 3720 0 {}
 N 3720 0 3900 0 {}
 N 3900 0 4280 0 {}
 N 4280 0 4520 0 {}
@@ -276,6 +280,16 @@ N 4520 1000 4700 1000 {}
 N 4700 1000 4860 1000 {}
 N 4860 1000 5080 1000 {}
 N 5080 1000 5320 1000 {}
+N 5320 1000 5600 1000 {}
+N 5600 1000 5760 1000 {}
+N 5600 150 5600 270 {}
+N 5600 330 5600 460 {}
+N 5600 460 5600 490 {}
+N 5600 550 5600 1000 {}
+N 5600 460 5760 460 {}
+N 5760 460 5760 730 {}
+N 5760 790 5760 1000 {}
+N 5760 460 5860 460 {}
 C {ipin.sym} -1600 400 0 0 {name=p_pd_n lab=pd_n}
 C {sky130_fd_pr/pfet_01v8.sym} -1420 80 0 0 {name=MPPD1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1420 760 0 0 {name=MNPD1 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -381,8 +395,8 @@ C {lab_pin.sym} 1840 820 0 0 {name=l39 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1880 620 0 1 {name=l40 sig_type=std_logic lab=h}
 C {lab_pin.sym} 1880 80 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1880 820 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2220 300 0 0 {name=MF W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 620 0 0 {name=MFP W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2220 300 0 0 {name=MF W=40 L=1 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 620 0 0 {name=MFP W=40 L=1 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {opin.sym} 2480 460 0 0 {name=p_vcm lab=vcm}
 C {lab_pin.sym} 2240 620 0 1 {name=l43 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2240 300 0 1 {name=l44 sig_type=std_logic lab=vss}
@@ -406,11 +420,14 @@ current MR4 takes} 1910 130 0 0 0.2 0.2 {}
 T {replica of the
 sink follower} 1710 590 0 0 0.2 0.2 {}
 T {1 uA through MR4} 1910 870 0 0 0.2 0.2 {}
-T {2x MR1,
-sources 2 uA} 2270 250 0 0 0.2 0.2 {}
-T {2x MR4,
-sinks 2 uA} 2270 560 0 0 0.2 0.2 {}
+T {10x MR1,
+sources 10 uA} 2270 250 0 0 0.2 0.2 {}
+T {10x MR4,
+sinks 10 uA} 2270 560 0 0 0.2 0.2 {}
 T {Pull-downs asleep: gp is held low so that the MR4 drain junction never forward biases.} 1780 1020 0 0 0.2 0.2 {}
+T {10 uA keeps the output near 1.5 kOhm: the tie current
+that flows until rdy must move vcm by 1 mV or less,
+because vtie keeps that level through the servo.} 2280 700 0 0 0.2 0.2 {}
 T {vcm buffer, class AB} 1600 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2680 80 0 0 {name=MTP W=4 L=16 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2680 760 0 0 {name=MTN W=4 L=16 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -440,6 +457,14 @@ T {long L limits
 crowbar current} 3510 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3480 80 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3480 760 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 80 0 1 {name=MPTC1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 80 0 1 {name=l85 sig_type=std_logic lab=wdr}
+C {lab_pin.sym} 3580 80 0 0 {name=l86 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3460 900 0 0 {name=MNTC1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3440 900 0 0 {name=l87 sig_type=std_logic lab=wdr}
+C {lab_pin.sym} 3480 900 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {NAND: rdy waits for
+both CT1 and wdr} 3510 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 80 0 0 {name=MPTB1 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 760 0 0 {name=MNTB1 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3580 460 0 1 {name=l63 sig_type=std_logic lab=r1}
@@ -519,3 +544,18 @@ T {timer 3: run} 4660 -120 0 0 0.3 0.3 {}
 C {iopin.sym} -1600 0 0 1 {name=p_vdd lab=vdd}
 C {iopin.sym} -1600 1000 0 1 {name=p_vss lab=vss}
 T {bias.sch  beta multiplier, vcm buffer and wake timers} -1600 -300 0 0 0.6 0.6 {}
+C {sky130_fd_pr/res_high_po.sym} 5600 300 0 0 {name=RRD W=0.35 L=1600 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5580 300 0 0 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5600 150 0 0 {name=l90 sig_type=std_logic lab=pdi}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5600 520 0 0 {name=CRD model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5740 760 0 0 {name=MRDR W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5720 760 0 0 {name=l91 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 5760 760 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5860 460 0 1 {name=l93 sig_type=std_logic lab=wdr}
+T {Twice the R and C of the DAC wake delay
+(Rwdly, Ccwdly), so rdy never comes before
+the P line has been linked to tp, whatever
+the corner. The pd_n timers alone gave rdy
+0.2 us after that link at ff_hot.} 5640 150 0 0 0.2 0.2 {}
+T {empties CRD} 5790 810 0 0 0.2 0.2 {}
+T {wake delay} 5560 -120 0 0 0.3 0.3 {}
