@@ -136,6 +136,25 @@ bench/ at the corner named.
   the mirror's drain sat 35 to 40 mV from the reference's. They are now
   W = 1 and W = 8, as in the reference.
 
+2.10 idac: code raced through both latches on the fall of ref
+  A code changed 50 ns after ref rose went through the master and the
+  slave when ref fell, because one loaded inverter pair gave ck and ckb an
+  overlap of about 1 ns (capture bench, 4 phases of 5 wrong at tt). The
+  master now opens only while the receiver sleeps and closes on the rise
+  of ref, and the slave opens on a NOR of ckb and the master's enable, so
+  the two never conduct together. The hold case keeps its code at every
+  corner.
+
+2.11 idac: the servo left I_P - I_N equal to the strings' current
+  While the servo runs, the feedback strings carry 2 (Vocm - vtie)/Rf into
+  the shorted inputs, and the servo nulls that current with the DAC's.
+  vcm sags when the tie opens (8 mV at tt, 25 mV at ff_hot), and at
+  ff_hot rdy comes 1.4 us after wake, before the P line has been linked to
+  its reference. The imbalance bench read 42 nA at tt and 283 nA at
+  ff_hot. An integrating servo rang within its 2 us window (+351 nA and
+  +125 nA in block runs), and ending the P precharge earlier made ff_hot
+  worse (337 nA).
+
 3 Subtractor
 ============
 
@@ -219,3 +238,77 @@ bench/ at the corner named.
   stepping, and the transient fallback settled with the outputs at the
   rails. The bench ties rdy, trimmed and run high through noiseless
   100 Ohm, and reads 1.24 pA/rtHz at tt again.
+
+5 Layout
+========
+
+Figures in this section come from signoff's DRC and LVS of each block
+drawn alone, and of the assembled core.
+
+5.1 idac: P diffusion more than 15 um from an N tap
+  One 12-row P unit array left its middle rows too far from the ring's
+  N tap (latch-up rule LU.3). The array is now two 6-row blocks with
+  abutting rings, their gates bridged across the rings on metal1.
+
+5.2 idac: small metal1 holes between gate strips
+  Joining the gate strips above and below every row of the unit arrays
+  closed rings of metal1 around the drain stripes, leaving holes under
+  0.14 um^2. Only the top strips are joined, each linked to the next
+  row's bottom strip.
+
+5.3 idac: reference gates tied to the held lines
+  XMnref and XMpref take their gates from tn and tp, not from the held
+  lines, and the first array drew them with the units (LVS). They now
+  form a gate class of their own, led out on metal3 over fingers that
+  carry no drain.
+
+5.4 idac: P held line split in two
+  Rows 6 and 7 of the P array shared no live finger, so pline broke
+  between the two blocks (LVS). The P array has a slot map of its own,
+  with XMpref in the end rows.
+
+5.5 idac: trim capacitor read as two capacitors
+  The kit's generator for a 2 x 2 MIM array joins only each column, and
+  its top-plate metal4 stops about 1 um inside the cell. The bottom
+  plates are now joined on metal3 in the gaps and the top plates by a
+  metal4 bridge.
+
+5.6 idac: resistors across a capacitor edge
+  Poly, metal1 and diffusion may not straddle a MIM edge (capm.10), and
+  metal2 under a MIM needs 1.2 um spacing (capm.2b). The timer resistors
+  sit wholly inside their capacitors and are fed on metal2 at that
+  spacing, and pdk moved 0.1 um to 134.5 um.
+
+5.7 idac: transmission-gate gate lines shorted
+  Where the nfet's gate track lay above the pfet's, the two gate lines
+  overlapped and shorted ck to ckb (LVS, not DRC). Each clock net now has
+  two tracks, each gate takes the nearer one, and the script stops on any
+  assignment that could short two nets.
+
+5.8 tia_core: tia_ota placed at twice its offset
+  getcell takes the parent point in Magic's internal units, which the
+  kit's generators set to 0.005 um, so the first assembly put tia_ota at
+  (105, 24) instead of (52.5, 12). Each block is now placed at the origin
+  and moved with move to in microns.
+
+5.9 tia_core: small metal3 pads and crowded pin vias
+  The supply via stacks left metal3 pads under 0.24 um^2, and vias placed
+  on the edge of idac came within 0.3 um of its own metal3. The stacks get
+  full metal2 and metal3 pads, and each pin via sits 0.6 um outside the
+  block on a short stub.
+
+5.10 idac: nwell gaps beside wide pfets
+  A W = 2 pfet's own nwell reached below its row's nwell, and the follower
+  pfets and the P reference sat 0.45 um from the next well (nwell.2a,
+  hvi.5). The row wells are drawn lower and adjacent wells are joined.
+
+5.11 idac: metal3 tap too close to a capacitor
+  The tap proc used on the MIM plates left a metal3 pad under 0.24 um^2
+  and 1.26 um from the next capacitor (capm.11 needs 1.34 um). The plates
+  are tapped with explicit via3 and metal3 drops clear of the MIM edge.
+
+5.12 idac: resistor rings overlapped and a resistor lay off its stripes
+  Guard rings of separate resistor cells may not overlap, and one
+  resistor's taps were placed 0.4 um off its stripes, which left it open.
+  The rings are spaced and joined on metal1, and a labelled extraction
+  checks every tap.
