@@ -63,12 +63,14 @@ rt0  s_lo  tcode0  1k
 
 * The code and range flip-flops can settle anywhere in an operating
 * point, so each output is tied to its level through a noiseless 100 Ohm.
-rq3  xcore.xdac.q3 s_lo 100 noisy=0
-rq2  xcore.xdac.q2 s_lo 100 noisy=0
-rq1  xcore.xdac.q1 s_lo 100 noisy=0
-rq0  xcore.xdac.q0 s_lo 100 noisy=0
-rr1q xcore.xfb.q1  s_r1 100 noisy=0
-rr0q xcore.xfb.q0  s_r0 100 noisy=0
+* Inner nets of the core carry the extraction's flat names (xdac_nline
+* for xdac.nline), because the core is simulated as drawn.
+rq3  xcore.xdac_q3 s_lo 100 noisy=0
+rq2  xcore.xdac_q2 s_lo 100 noisy=0
+rq1  xcore.xdac_q1 s_lo 100 noisy=0
+rq0  xcore.xdac_q0 s_lo 100 noisy=0
+rr1q xcore.xfb_q1  s_r1 100 noisy=0
+rr0q xcore.xfb_q0  s_r0 100 noisy=0
 
 .control
 set wr_vecnames

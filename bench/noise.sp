@@ -31,11 +31,13 @@ xconi outi_p outi_n 0 converter
 * ------------------------------------------------------------
 vhn hold_n 0 dc 0
 vhp hold_p 0 dc 0
-rhn xdut.xtop.xcore.xdac.nline hold_n 1e9 noisy=0
-rhp xdut.xtop.xcore.xdac.pline hold_p 1e9 noisy=0
+* Inner nets of the core carry the extraction's flat names (xdac_nline
+* for xdac.nline), because the core is simulated as drawn.
+rhn xdut.xtop.xcore.xdac_nline hold_n 1e9 noisy=0
+rhp xdut.xtop.xcore.xdac_pline hold_p 1e9 noisy=0
 * The unit cascode line tncu is held like the gate lines.
 vhc hold_c 0 dc 0
-rhc xdut.xtop.xcore.xdac.tncu hold_c 1e9 noisy=0
+rhc xdut.xtop.xcore.xdac_tncu hold_c 1e9 noisy=0
 
 * Latched code and range. A latch holding a zero in the operating point
 * with ref low can settle at its metastable point, so each latch output
@@ -45,12 +47,12 @@ eq3 s_q3 0 vdd 0 1
 eq2 s_q2 0 vdd 0 0
 eq1 s_q1 0 vdd 0 1
 eq0 s_q0 0 vdd 0 0
-rq3 xdut.xtop.xcore.xdac.q3 s_q3 100 noisy=0
-rq2 xdut.xtop.xcore.xdac.q2 s_q2 100 noisy=0
-rq1 xdut.xtop.xcore.xdac.q1 s_q1 100 noisy=0
-rq0 xdut.xtop.xcore.xdac.q0 s_q0 100 noisy=0
-rr1 xdut.xtop.xcore.xfb.q1 0 100 noisy=0
-rr0 xdut.xtop.xcore.xfb.q0 0 100 noisy=0
+rq3 xdut.xtop.xcore.xdac_q3 s_q3 100 noisy=0
+rq2 xdut.xtop.xcore.xdac_q2 s_q2 100 noisy=0
+rq1 xdut.xtop.xcore.xdac_q1 s_q1 100 noisy=0
+rq0 xdut.xtop.xcore.xdac_q0 s_q0 100 noisy=0
+rr1 xdut.xtop.xcore.xfb_q1 0 100 noisy=0
+rr0 xdut.xtop.xcore.xfb_q0 0 100 noisy=0
 
 * The wake timers' outputs are tied high the same way: without the ties
 * the held-state operating point fails gmin stepping and the transient
@@ -103,11 +105,11 @@ foreach code 10 15
 * tracked values, lines connected to their references
   alter eref gain = 1
   op
-  let tracked_n = v(xdut.xtop.xcore.xdac.nline)
+  let tracked_n = v(xdut.xtop.xcore.xdac_nline)
 * The P line is open from rdy on, so its tracked value is tp, from which it
 * is refreshed before the servo trims it; the trim is left out here.
   let tracked_p = v(xdut.xtop.tp)
-  let tracked_c = v(xdut.xtop.xcore.xdac.tncu)
+  let tracked_c = v(xdut.xtop.xcore.xdac_tncu)
   set tracked_n = "$&tracked_n"
   set tracked_p = "$&tracked_p"
   set tracked_c = "$&tracked_c"
@@ -118,12 +120,12 @@ foreach code 10 15
 * held state, checked against the tracked values
   alter eref gain = 0
   op
-  let hold_n_mv = 1e3*(v(xdut.xtop.xcore.xdac.nline) - $tracked_n)
-  let hold_p_mv = 1e3*(v(xdut.xtop.xcore.xdac.pline) - $tracked_p)
+  let hold_n_mv = 1e3*(v(xdut.xtop.xcore.xdac_nline) - $tracked_n)
+  let hold_p_mv = 1e3*(v(xdut.xtop.xcore.xdac_pline) - $tracked_p)
   let input_cm = (v(pda) + v(pdk))/2
-  let tie = abs(v(xdut.xtop.xcore.xdac.q3) - v(s_q3)) + abs(v(xdut.xtop.xcore.xdac.q2) - v(s_q2))
-  let tie = tie + abs(v(xdut.xtop.xcore.xdac.q1) - v(s_q1)) + abs(v(xdut.xtop.xcore.xdac.q0) - v(s_q0))
-  let tie = tie + abs(v(xdut.xtop.xcore.xfb.q1)) + abs(v(xdut.xtop.xcore.xfb.q0))
+  let tie = abs(v(xdut.xtop.xcore.xdac_q3) - v(s_q3)) + abs(v(xdut.xtop.xcore.xdac_q2) - v(s_q2))
+  let tie = tie + abs(v(xdut.xtop.xcore.xdac_q1) - v(s_q1)) + abs(v(xdut.xtop.xcore.xdac_q0) - v(s_q0))
+  let tie = tie + abs(v(xdut.xtop.xcore.xfb_q1)) + abs(v(xdut.xtop.xcore.xfb_q0))
   let tie_na = tie/100*1e9
   echo "hold{$tag}_n_mv = $&hold_n_mv"
   echo "hold{$tag}_p_mv = $&hold_p_mv"

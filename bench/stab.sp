@@ -68,8 +68,10 @@ xoff test_en tinj tcode3 tcode2 tcode1 tcode0 test_off
 
 * The range flip-flops hold no state in an operating point, so each
 * output is tied through a noiseless 100 Ohm to its rng level.
-rq1 xdut.xcore.xfb.q1 s_r1 100 noisy=0
-rq0 xdut.xcore.xfb.q0 s_r0 100 noisy=0
+* Inner nets of the core carry the extraction's flat names (xdac_nline
+* for xdac.nline), because the core is simulated as drawn.
+rq1 xdut.xcore.xfb_q1 s_r1 100 noisy=0
+rq0 xdut.xcore.xfb_q0 s_r0 100 noisy=0
 
 * DC path for the red subtractor's summing nodes, which only capacitors
 * reach while it subtracts; far below the loop's crossover

@@ -100,7 +100,7 @@ the blocks' own decks while they were designed, and are not part of CI.
      - The split is 1.5 mV at nominal Rf, the dark term is matched within
        0.05 % by identical unit capacitors, and the capacitors are 2 pF a
        side.
-     - ambient row at every corner and function_mc; 1.2 mV at tt and 2.0 mV at ff_hot, but 10.0 mV at ss_cold, which is open and listed in signoff/pending.
+     - ambient row at every corner and function_mc; 1.2 mV at tt and 2.0 mV at ff_hot, but 10.0 mV at ss_cold in the run of ce588c1. The ss_cold miss came from tia_fb's idle Cf plates floating past vdd, and hold switches brought it to 0.39 mV. On the drawn core with the reworked DAC the row reads 3.23 mV at tt and 5.04 mV at ff_hot, open in signoff/pending.
    * - 9
      - The LED level is held 252 us, not 190 us.
      - Minor.
@@ -127,21 +127,20 @@ Each was checked with the shortest run that shows it.
        cannot recharge them, so the DAC cancels too little for several
        cycles. The wakeup bench starts from refreshed lines and hides it.
      - Breaks the wakeup row after power-up.
-     - Open. The lines are small (about 1 pF of MIM plus the unit gates),
-       which helps, but in block runs one ref from empty reaches only 81 to
-       93 % (N) and 69 to 84 % (P) of the final current at code 10. A
-       precharge buffer is still to be designed.
-     - Listed in signoff/pending. A wakeup run from discharged lines is
-       still to be added.
+     - One ref from empty reached only 81 to 93 % (N) and 69 to 84 % (P)
+       of the final current at code 10 in block runs. Precharge followers
+       now drive each line to its reference gate early in ref (finding 10
+       of section 3).
+     - wakeup row: its power-up case starts from discharged lines, and a
+       case wakes after 10 ms asleep.
    * - 2
      - A P-line servo working while the unity-gain reset ties the inputs to
        the outputs cannot see the imbalance it must trim.
      - Risk, only if a servo is built.
-     - No servo is built, because the halves meet 70 nA at code 15 in block
-       runs. If one is ever added, it needs its own interval after rdy
-       with the photodiode shorted and the reset open.
-     - Imbalance under mismatch is still to be run (listed in
-       signoff/pending).
+     - The servo that mismatch made necessary (finding 11 of section 3)
+       works in its own interval after rdy, with the photodiode shorted
+       and the reset open.
+     - imbalance and imbalance_mc rows.
    * - 3
      - Asleep with charged gate lines, the DAC keeps conducting through the
        photodiode short (11.4 uA on average at code 15), and the shorted
@@ -156,10 +155,12 @@ Each was checked with the shortest run that shows it.
      - code and rng act at once, so a code change between an LED phase and
        its dark phase corrupts the result.
      - Breaks the function in normal use.
-     - The selected code (code or tcode) and rng are captured by latches
-       that are transparent while ref is high and hold until the next ref.
-       The sequencer changes tcode only while asleep.
-     - ambient bench changes the code before each LED phase; split bench.
+     - The selected code (code or tcode) and rng are held from one ref to
+       the next. Latches transparent while ref was high proved unsafe
+       (finding 12 of section 3), so both are captured on the rising edge
+       of ref. The sequencer changes tcode only while asleep.
+     - ambient bench changes the code before each LED phase; split bench;
+       capture row.
    * - 5
      - With equal LED and dark levels, swapped channels or a subtractor
        that takes the wrong dark phase pass every row.
@@ -168,3 +169,70 @@ Each was checked with the shortest run that shows it.
        5.8 uA of room light, with a different code in each pair, each
        channel held to its own result.
      - project row split at tt; 0.13 % at tt.
+
+3 Review of the changed plan
+============================
+
+The changed plan (held lines referenced to their rails, a P-line servo,
+edge-triggered capture) was read once more, and three findings followed.
+The failing case of each was run on the design before the fix. The figures
+before the fix come from the CI run of ``make test`` on commit 0de7c7d
+(2026-12-21), whose DAC still had transparent latches, lines held against
+vss and no servo. The figures after the fix are named with their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - The P line's hold capacitor went to vss, so an empty line turned
+       every P unit fully on while the empty N line held the N half off.
+       The first LED phase after power-up did not settle within the bench
+       window at tt (wakeup figure 60 us, the whole window, against 20 us).
+     - Breaks the wakeup row in the power-up case.
+     - The P line's capacitor goes to vdd and the N line's to vss, so an
+       empty line means a half that is off. Precharge followers drive each
+       line to its reference gate early in ref, before the reference itself
+       takes over.
+     - wakeup row at every corner, worst of a normal LED and dark phase,
+       the first LED phase after power-up from empty lines, and the first
+       LED phase after 10 ms asleep. Still open on the drawn core: the
+       power-up case does not settle within its 60 us window at any corner
+       (wakeup figure 60 us in the clean-clone run of 4d9d57c), while
+       normal phases settle in 13.2 to 16.2 us on the schematic. Listed in
+       signoff/pending.
+   * - 11
+     - The reference devices set I_P - I_N, which reached 212 nA at
+       3 sigma in the 8-sample mismatch run at tt, against 70 nA.
+     - Breaks the input headroom budget, and the noise and ambient rows on
+       a 3 sigma part.
+     - A P-line servo works in its own interval of each LED phase (rdy high,
+       trimmed low), while pda and pdk are shorted to vtie. It senses the
+       current from vtie to vcm, which then equals I_P - I_N, and trims the
+       P line to null it. The interval is counted in the wake-up budget.
+     - imbalance row at every corner and imbalance_mc (3 sigma of
+       8 samples at tt). On the drawn core at 4d9d57c (signoff sim) the
+       imbalance reads 27.3 nA at tt, -43.0 nA at ss_cold and 119.4 nA at
+       ff_hot, where tia_ota's output common mode sits 14.6 mV below vcm
+       and the servo trims against it. The mismatch samples read 23 to
+       69 nA, above the 3 sigma bound. Both rows are open in
+       signoff/pending.
+   * - 12
+     - Code and range latches were transparent while ref was high. With
+       code and range changed 50 ns after ref rose, 2 to 4 phases of five
+       used the wrong pair (4 at ss_cold).
+     - Silent wrong results for a pair.
+     - code and rng are captured by edge-triggered flip-flops on the rising
+       edge of ref, while the photodiode is still shorted. Setup and hold
+       times are given in the README's port table.
+     - capture row at every corner: changes one setup time before and one
+       hold time after the edge. On the drawn core at 4d9d57c
+       (signoff sim) the setup and hold cases use the right pair at every
+       corner. Two errors remain at ss_cold and at ff_hot, both in the
+       first pair after power-up, whose LED phase does not settle (finding
+       10); the row is open in signoff/pending.

@@ -85,6 +85,27 @@ bench/ at the corner named.
   nearly off. Each switch is now one lvt nfet (W = 13, 32 and 64), which
   adds 0.14 % at ss_cold.
 
+1.15 bias: rdy came before the DAC's P line was linked at ff_hot
+  Timer 1 is timed by a current and the DAC's wake delay by an RC, and the
+  two spread differently, so at ff_hot rdy rose 0.23 us after the wake
+  delay, with tp and vcm still settling (imbalance bench 323 nA at
+  ff_hot). rdy now also waits for an RC delay of twice the DAC's, built
+  from the same resistor and capacitor types. rdy moved from 1.35 to
+  2.0 us at ff_hot and from 1.84 to 2.45 us at tt.
+
+1.16 bias: vcm sagged 8 mV when the photodiode tie opened
+  The vcm buffer idled at 2 uA, so the tie current lifted vcm until rdy
+  while vtie kept that level, and the servo trimmed against it. The
+  buffer now idles at 10 uA and the sag is 0.6 mV at tt and about 1 mV at
+  ff_hot. The imbalance bench reads 27 nA at tt, -43 nA at ss_cold and
+  119 nA at ff_hot, down from 42, -60 and 283 nA.
+
+1.17 tia_ota: output common mode 14.6 mV below vcm at ff_hot
+  The servo nulls the tie current with vtie at vcm, so the strings keep
+  twice this offset over Rf, about 66 nA at ff_hot (0.4 mV above vcm at
+  tt, 3.7 mV below at ss_cold). It is open; the CMFB of tia_ota, or a tie
+  to the output common mode, must change to remove it.
+
 2 DAC and test mirror
 =====================
 
@@ -238,6 +259,20 @@ bench/ at the corner named.
   stepping, and the transient fallback settled with the outputs at the
   rails. The bench ties rdy, trimmed and run high through noiseless
   100 Ohm, and reads 1.24 pA/rtHz at tt again.
+
+4.12 noise, stab and core_loop: ties on inner nets missed the drawn core
+  The extracted core is one flat subcircuit whose inner nets are named
+  xdac_nline, not xdac.nline, so the benches' ties and probes made new
+  floating nodes. The held lines went free in the noise bench, the inputs
+  sat at 1.04 V and the noise read 37 to 183 pA/rtHz. The benches now use
+  the flat names.
+
+4.13 stab and tester: runs stopped at the 30-minute limit
+  With the core extracted, ngspice runs about twice as long (a 0.2 ms
+  window of the capture bench took 106 s against 54 s on the schematic),
+  and on a loaded machine the stab and tester runs passed signoff's
+  default limit of 30 minutes and gave no value. The transient and stab
+  benches now allow 60 minutes a run.
 
 5 Layout
 ========
