@@ -7,8 +7,8 @@ out at the input, and each LED's level is held on capacitors so that its own
 adjacent dark level can be subtracted in the analog domain before the
 converter. The DAC's gate lines are sampled once for each LED and dark pair
 and held, so the DAC's reference noise is the same in both samples and leaves
-with the subtraction. The receiver sleeps between phases and, in normal duty cycling, is settled again
-within 20 us of waking.
+with the subtraction. The receiver sleeps between phases and, in normal duty
+cycling, is settled again within 20 us of waking.
 
 ```
                iref              ref                    r_led r_dark r_sub
