@@ -272,7 +272,7 @@ bench/ at the corner named.
   window of the capture bench took 106 s against 54 s on the schematic),
   and on a loaded machine the stab and tester runs passed signoff's
   default limit of 30 minutes and gave no value. The transient and stab
-  benches now allow 60 minutes a run.
+  benches now allow 60 minutes a run, and the tester 90.
 
 5 Layout
 ========
