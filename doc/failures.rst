@@ -272,7 +272,8 @@ bench/ at the corner named.
   window of the capture bench took 106 s against 54 s on the schematic),
   and on a loaded machine the stab and tester runs passed signoff's
   default limit of 30 minutes and gave no value. The transient and stab
-  benches now allow 60 minutes a run, and the tester 90.
+  benches now allow 60 minutes a run, the tester 90 and stab 120 (its
+  ss_cold run on the drawn core took about 45 minutes).
 
 5 Layout
 ========
