@@ -814,8 +814,8 @@ proc idac::outputs {} {
 # ------------------------------------------------------------
 # P-side analog: switches, reference, follower
 # ------------------------------------------------------------
-# metal3 tracks of a finished slot row, as in rails but without the
-# full-width supply rails
+# metal3 tracks of a slot row outside the logic rows, as in rails
+# but without the full-width supply rails
 proc idac::ptracks {row} {
     variable span
     set used {}
@@ -1162,26 +1162,7 @@ proc idac::nside {} {
     vwire m2 38.9 21.08 59.08
     via 1 38.9 21.08
     via 1 38.9 59.08
-    ntracks n
-}
-
-# tracks of a row drawn outside the logic rows
-proc idac::ntracks {row} {
-    variable span
-    set used {}
-    foreach key [::array names span [list $row *]] {
-        lassign $span($key) xa xb
-        set xb [expr {max($xb, $xa + 0.3)}]
-        foreach i [tk $row [lindex $key 1]] {
-            foreach {j x1 x2 other} $used {
-                if {$i == $j && $xa < $x2 + 0.8 && $x1 < $xb + 0.8} {
-                    error "row $row track $i: [lindex $key 1] meets $other"
-                }
-            }
-            lappend used $i $xa $xb [lindex $key 1]
-            hwire m3 [ty $row $i] $xa $xb
-        }
-    }
+    ptracks n
 }
 
 # ------------------------------------------------------------
