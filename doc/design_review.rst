@@ -100,7 +100,7 @@ the blocks' own decks while they were designed, and are not part of CI.
      - The split is 1.5 mV at nominal Rf, the dark term is matched within
        0.05 % by identical unit capacitors, and the capacitors are 2 pF a
        side.
-     - ambient row at every corner and function_mc; 1.2 mV at tt and 2.0 mV at ff_hot, but 10.0 mV at ss_cold in the run of ce588c1. The ss_cold miss came from tia_fb's idle Cf plates floating past vdd, and hold switches brought it to 0.39 mV. On the drawn core with the reworked DAC the row reads 3.23 mV at tt and 5.04 mV at ff_hot, open in signoff/pending.
+     - ambient row at every corner and function_mc; 1.2 mV at tt and 2.0 mV at ff_hot, but 10.0 mV at ss_cold in the run of ce588c1. The ss_cold miss came from tia_fb's idle Cf plates floating past vdd, and hold switches brought it to 0.39 mV. On the drawn core with the reworked DAC the row reads 3.23 mV at tt and 5.04 mV at ff_hot (ambient runs of a clean-clone CI run of 4d9d57c that was stopped before its end), open in signoff/pending.
    * - 9
      - The LED level is held 252 us, not 190 us.
      - Minor.
@@ -203,7 +203,8 @@ vss and no servo. The figures after the fix are named with their run.
        the first LED phase after power-up from empty lines, and the first
        LED phase after 10 ms asleep. Still open on the drawn core: the
        power-up case does not settle within its 60 us window at any corner
-       (wakeup figure 60 us in the clean-clone run of 4d9d57c), while
+       (wakeup figure 60 us, read from the wakeup runs of a clean-clone CI
+       run of 4d9d57c that was stopped before its end), while
        normal phases settle in 13.2 to 16.2 us on the schematic. Listed in
        signoff/pending.
    * - 11
