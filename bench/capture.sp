@@ -54,7 +54,7 @@ xoff test_en tinj tcode3 tcode2 tcode1 tcode0 test_off
 
 .control
 save xdut.tia_p xdut.tia_n
-tran 0.05u 1.07m 0 0.2u
+tran 0.05u 1.07m 0 5u
 let out = v(xdut.tia_p) - v(xdut.tia_n)
 meas tran out1 find out at=60u
 meas tran out2 find out at=310u

@@ -42,7 +42,7 @@ xoff test_en tinj tcode3 tcode2 tcode1 tcode0 test_off
 
 .control
 save outr_p outr_n outi_p outi_n r_sub i_sub
-tran 0.2u 2.33m 0 1u
+tran 0.2u 2.33m 0 5u
 set wr_vecnames
 set wr_singlescale
 wrdata fullscale.dat outr_p outr_n outi_p outi_n r_sub i_sub

@@ -35,7 +35,7 @@ xoff test_en tinj tcode3 tcode2 tcode1 tcode0 test_off
 
 .control
 save i(vdd) i(viref)
-tran 0.2u 2.01m 0 1u
+tran 0.2u 2.01m 0 5u
 meas tran ivdd avg i(vdd) from=1.01m to=2.01m
 meas tran iiref avg i(viref) from=1.01m to=2.01m
 meas tran iawake avg i(vdd) from=1.02m to=1.07m
@@ -50,7 +50,7 @@ end
 * and while asleep both halves must be off.
 alter iroom dc = 15u
 alter ecode gain = 1
-tran 0.2u 2.01m 0 1u
+tran 0.2u 2.01m 0 5u
 meas tran ivdd15 avg i(vdd) from=1.01m to=2.01m
 meas tran iiref15 avg i(viref) from=1.01m to=2.01m
 meas tran iasleep15 avg i(vdd) from=1.1m to=1.25m

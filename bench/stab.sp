@@ -82,6 +82,13 @@ rdcn xdut.xsubr.xn outr_p 1e13 noisy=0
 set wr_vecnames
 set wr_singlescale
 
+* Each operating point is where a 30 us transient, awake from the
+* start, leaves the receiver. A plain DC solution left the held gate
+* lines and the logic free, and settled in states the receiver never
+* reaches (loop gain below 1 on the 10 uA range at tt, crossovers near
+* 4 kHz on the lower ranges at ss_cold).
+optran 0 0 0 50n 30u 0
+
 * ------------------------------------------------------------
 * transimpedance stage: every range, photodiode and open pins
 * ------------------------------------------------------------

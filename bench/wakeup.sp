@@ -64,7 +64,7 @@ xoff test_en tinj tcode3 tcode2 tcode1 tcode0 test_off
 
 .control
 save xdut.tia_p xdut.tia_n pd_n xdut.xtop.run
-tran 0.05u 12.085m 0 1u
+tran 0.05u 12.085m 0 5u
 let tia_p = v(xdut.tia_p)
 let tia_n = v(xdut.tia_n)
 let run = v(xdut.xtop.run)

@@ -176,6 +176,24 @@ bench/ at the corner named.
   +125 nA in block runs), and ending the P precharge earlier made ff_hot
   worse (337 nA).
 
+2.12 idac: first LED phase after power-up 7 to 8 % low
+  The held unit cascode gate line tncu settles near tnc (1.105 V at tt)
+  during the supply ramp, but after a real sleep it sits about 0.31 V
+  lower, because entering sleep kicks it down and waking kicks it back
+  up. At the first wake the same kick lifts it to 1.73 V, and when its
+  link closes at wake_n it dumps that charge into tnc while the N line is
+  tied to tn. tn rises 42 mV and recovers with a time constant of about
+  1 us (about 5 pF on the N line), so the N line is held 0.7 mV high at
+  tt and 1.5 mV high at ss_cold, and the servo sets the P line low to
+  match. The schematic's output read 474.5 mV against 508.9 mV steady at
+  tt, and the drawn core's 464.4 mV against 506.7 mV. Linking tncu later
+  moved the held N line by 3.9 mV through the array, linking it from wake
+  gave no gain, and a precharge follower on tncu brought it within 3 mV
+  but showed that the N precharge cannot lift the N line from its
+  power-up level to tn within 0.8 us (60 mV short at ss_cold, through two
+  W = 0.42 switches in series). Widening those switches left the P line
+  1.6 mV high at ss_cold. It is open.
+
 3 Subtractor
 ============
 
@@ -274,6 +292,22 @@ bench/ at the corner named.
   default limit of 30 minutes and gave no value. The transient and stab
   benches now allow 60 minutes a run, the tester 90 and stab 120 (its
   ss_cold run on the drawn core took about 45 minutes).
+
+4.14 stab: operating points in states the receiver never reaches
+  Each ac analysis starts from a DC solution, in which the held gate
+  lines and the DAC's logic have no defined state. On the drawn core the
+  solution differed between ranges: at tt the 10 uA range gave a loop
+  gain below 1 at every frequency, and at ss_cold the 1 and 2 uA ranges
+  crossed over near 4 kHz, which read as 47.7 degrees on the 10 uA range.
+  Each operating point now comes from a 30 us transient with the receiver
+  awake (optran).
+
+4.15 every bench: ngspice's default solver on the extracted core
+  With the default sparse solver, a stab run's operating points fell back
+  to true gmin stepping and the run took over 40 minutes. KLU factors the
+  extracted core's matrix about 4.7 times faster (a 60 us window of the
+  capture bench took 35 s against 74 s), and it is now set for every
+  simulation.
 
 5 Layout
 ========
