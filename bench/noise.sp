@@ -89,6 +89,10 @@ xid i_dark level high=0
 xis i_sub  level high=0
 xoff test_en tinj tcode3 tcode2 tcode1 tcode0 test_off
 
+* ngspice has no noise analysis with the KLU solver set for the other
+* benches, so this one uses the sparse solver.
+.options sparse
+
 .control
 foreach code 10 15
   if $code = 15

@@ -307,7 +307,12 @@ bench/ at the corner named.
   to true gmin stepping and the run took over 40 minutes. KLU factors the
   extracted core's matrix about 4.7 times faster (a 60 us window of the
   capture bench took 35 s against 74 s), and it is now set for every
-  simulation.
+  simulation except the noise bench's.
+
+4.16 noise: no noise analysis with KLU
+  ngspice 45 refuses a noise analysis under the KLU solver ("not (yet)
+  supported"), so with KLU set for every simulation the noise bench gave
+  no figure. The noise bench sets the sparse solver in its own deck.
 
 5 Layout
 ========
