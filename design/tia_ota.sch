@@ -173,8 +173,8 @@ C {sky130_fd_pr/pfet_01v8.sym} -120 -300 0 0 {name=MB0 W=8 L=2 nf=1 mult=1 ad=2.
 C {sky130_fd_pr/pfet_01v8.sym} -20 -300 0 0 {name=MT W=80 L=2 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -220 -150 0 0 {name=M1 W=80 L=1 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -150 0 1 {name=M2 W=80 L=1 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -180 0 0 1 {name=M3 W=10 L=4 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 180 0 0 0 {name=M4 W=10 L=4 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -180 0 0 1 {name=M3 W=5 L=4 nf=1 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 0 0 0 {name=M4 W=5 L=4 nf=1 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -340 -300 0 0 {name=MAL1 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 340 -300 0 1 {name=MAL2 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -580 0 0 1 {name=M5 W=40 L=1 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -189,11 +189,11 @@ C {sky130_fd_pr/res_high_po.sym} -380 340 3 0 {name=RCM1 W=0.69 L=651.45 model=r
 C {sky130_fd_pr/res_high_po.sym} 380 340 1 0 {name=RCM2 W=0.69 L=651.45 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -380 540 3 0 {name=CCM1 model=cap_mim_m3_1 W=15.4 L=15.4 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 540 1 0 {name=CCM2 model=cap_mim_m3_1 W=15.4 L=15.4 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -20 300 0 0 {name=MTC W=16 L=2 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -120 440 0 0 {name=MC1 W=3 L=1 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 440 0 1 {name=MC2 W=3 L=1 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -120 580 0 0 {name=MCX W=2.15 L=4 nf=1 mult=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 nrd=0.1349 nrs=0.1349 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 120 580 0 1 {name=MCY W=2.15 L=4 nf=1 mult=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 nrd=0.1349 nrs=0.1349 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -20 300 0 0 {name=MTC W=8.4 L=2 nf=1 mult=5 ad=2.436 as=2.436 pd=17.38 ps=17.38 nrd=0.0345 nrs=0.0345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -120 440 0 0 {name=MC1 W=20 L=1 nf=1 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 440 0 1 {name=MC2 W=20 L=1 nf=1 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -120 580 0 0 {name=MCX W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 580 0 1 {name=MCY W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 660 320 0 0 {name=MI1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 660 440 0 0 {name=MI2 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 660 620 0 0 {name=MPD1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -207,8 +207,8 @@ C {devices/lab_pin.sym} -100 -300 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 -300 0 1 {name=l2 sig_type=std_logic lab=vdd}
 T {large area for 1/f noise} -190 -200 0 0 0.2 0.2 {}
 T {large area for 1/f noise} 100 -200 0 0 0.2 0.2 {}
-T {long L, low gm for noise} -180 40 0 0 0.2 0.2 {}
-T {long L, low gm for noise} 110 40 0 0 0.2 0.2 {}
+T {long L, low gm for noise; 2 units} -180 40 0 0 0.2 0.2 {}
+T {long L, low gm for noise; 2 units} 80 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -200 0 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 200 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 40 0 1 {name=l5 sig_type=std_logic lab=cm}
@@ -237,13 +237,13 @@ C {devices/lab_pin.sym} 600 0 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -600 -300 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 -300 0 1 {name=l17 sig_type=std_logic lab=vdd}
 T {output common-mode feedback} -800 200 0 0 0.5 0.5 {}
-T {2x diode, 8 uA} 40 330 0 0 0.2 0.2 {}
+T {21 uA, copies MT/2 + MAL} 40 330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -40 300 0 0 {name=l19 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 0 300 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {lvt for headroom at ss_cold} -150 480 0 0 0.2 0.2 {}
-T {lvt for headroom at ss_cold} 70 480 0 0 0.2 0.2 {}
-T {W trimmed for zero CM offset} -190 670 0 0 0.2 0.2 {}
+T {lvt at M1's density: headroom, match} -190 480 0 0 0.2 0.2 {}
+T {lvt at M1's density: headroom, match} 70 480 0 0 0.2 0.2 {}
+T {one unit of M3, so I = I(M3)/2} -250 670 0 0 0.2 0.2 {}
 T {matches MCX} 70 670 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -100 650 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 100 650 0 1 {name=l22 sig_type=std_logic lab=vss}

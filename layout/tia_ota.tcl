@@ -148,13 +148,20 @@ proc draw_tia_ota {} {
         # ------------------------------------------------------------
         prow MT   sky130_fd_pr__pfet_01v8   0.0  10.0 2 8 {0 2 4 6 8}
         prow MB0  sky130_fd_pr__pfet_01v8 -16.0   4.0 2 2 {0 2}
-        prow MTC  sky130_fd_pr__pfet_01v8  16.0   8.0 2 2 {0 2}
-        prow MAL1 sky130_fd_pr__pfet_01v8 -24.0   2.0 2 1 {0}
-        prow MAL2 sky130_fd_pr__pfet_01v8  24.0   2.0 2 1 {1}
+        prow MTC  sky130_fd_pr__pfet_01v8  16.6   8.4 2 5 {0 2 4}
+        prow MAL1 sky130_fd_pr__pfet_01v8 -25.2   2.0 2 1 {0}
+        prow MAL2 sky130_fd_pr__pfet_01v8  25.2   2.0 2 1 {1}
         prow M7   sky130_fd_pr__pfet_01v8 -38.0  8.75 2 8 {0 2 4 6 8}
         prow M8   sky130_fd_pr__pfet_01v8  38.0  8.75 2 8 {0 2 4 6 8}
         prow MPD1 sky130_fd_pr__pfet_01v8  50.5   1.0 0.15 1 {1}
         prow MI1  sky130_fd_pr__pfet_01v8  54.0   1.0 0.15 1 {0}
+
+        # MTC sits close to MT and MAL2, so the wells and the source
+        # rings are joined into one piece (all on vdd)
+        rect nwell -28.1 49.9 -23.1 53.74
+        rect nwell  9.9  49.9  28.1 53.74
+        rect nwell  9.9  49.9  10.2 60.14
+        rect m1 22.8 59.76 23.6 61.5
 
         # ib along the gate contacts, MB0 as its diode
         set yg [expr {$ysb - 0.32}]
@@ -184,9 +191,14 @@ proc draw_tia_ota {} {
         hwire 52.0 -44.87 -31.13
         hwire 52.0  31.13  44.87
         hwire 52.0  -6.87   6.87
-        foreach x {-22.855 22.855 16.0} {
+        foreach x {-24.055 24.055} {
             stack $x 52.0
         }
+        foreach k {1 3 5} {
+            via 1 [sx 16.6 5 2 $k] 52.0
+        }
+        hwire 52.0 13.165 22.325
+        via 2 16.0 52.0
 
         # ------------------------------------------------------------
         # input pair: common-centroid quad, two rows with dummy ends
@@ -286,30 +298,32 @@ proc draw_tia_ota {} {
         # ------------------------------------------------------------
         # first-stage loads, second stages, CMFB loads, pull-downs
         # ------------------------------------------------------------
-        nrow M34  sky130_fd_pr__nfet_01v8   0.0 10.0 4    2 {1}
+        nrow M34  sky130_fd_pr__nfet_01v8   0.0  5.0 4    4 {1 3}
         nrow M5   sky130_fd_pr__nfet_01v8 -38.0 10.0 1    4 {0 2 4}
         nrow M6   sky130_fd_pr__nfet_01v8  38.0 10.0 1    4 {0 2 4}
-        nrow MCXY sky130_fd_pr__nfet_01v8  24.0 2.15 4    2 {1}
+        nrow MCXY sky130_fd_pr__nfet_01v8  24.0  5.0 4    2 {1}
         nrow MPD2 sky130_fd_pr__nfet_01v8 -20.0  0.5 0.15 1 {0}
         nrow MPD3 sky130_fd_pr__nfet_01v8 -14.0  0.5 0.15 1 {0}
         nrow MPD4 sky130_fd_pr__nfet_01v8  14.0  0.5 0.15 1 {1}
         nrow MI2  sky130_fd_pr__nfet_01v8  52.0  0.5 0.15 1 {1}
-        foreach {x l nf} {0.0 4 2  -38.0 1 4  38.0 1 4} {
+        foreach {x l nf} {-38.0 1 4  38.0 1 4} {
             ngate $x 10.0 $l $nf
         }
+        ngate 0.0 5.0 4 4
 
         # cm: M3/M4 gates, MCX diode, MPD2 and MC1 drains
-        set ycm [expr {$ynb + 10.0 + 0.275}]
-        rect m1 -18.63 [expr {$ycm - 0.115}] 22.9 [expr {$ycm + 0.115}]
-        rect m1 19.595 6.0 20.2 [expr {$ycm + 0.115}]
+        set ycm  [expr {$ynb + 10.0 + 0.275}]
+        set ycmn [expr {$ynb + 5.0 + 0.275}]
+        rect m1 -18.63 [expr {$ycmn - 0.115}] 23.0 [expr {$ycmn + 0.115}]
+        rect m1 19.595 6.0 20.2 [expr {$ycmn + 0.115}]
         nexit -19.78 -18.45
-        vjog -18.45 [expr {$ynb + 0.13}] $ycm
-        via 1 -18.45 $ycm
+        vjog -18.45 [expr {$ynb + 0.13}] $ycmn
+        via 1 -18.45 $ycmn
 
         # net7: MCY diode
-        rect m1 27.8 6.0 28.405 6.54
-        via 1 26.6 6.425
-        vjog 26.6 6.425 12.0
+        rect m1 27.8 6.0 28.405 [expr {$ycmn + 0.115}]
+        via 1 26.6 $ycmn
+        vjog 26.6 $ycmn 11.5
 
         # pd_b on the pull-down gates
         hwire 16.0 -20.0 55.0
@@ -326,14 +340,17 @@ proc draw_tia_ota {} {
         hwire [expr {$ynb + 0.775}] 52.0 52.5
         via 2 52.5 [expr {$ynb + 0.775}]
 
-        # first-stage outputs: M3/M4 drains and MPD3/MPD4
-        foreach s {-1 1} {
-            via 1 [expr {$s * 4.29}] 9.0
+        # first-stage outputs: M3 on the outer drains, M4 on the middle one
+        via 1 -8.58 5.5
+        via 1  8.58 5.5
+        via 1  0.0  7.5
+        hwire 5.5 -12.45 8.58
+        hwire 7.5 0.0 12.45
+        foreach {s y} {-1 5.5 1 7.5} {
             nexit [expr {$s * 13.78}] [expr {$s * 12.45}]
-            vjog [expr {$s * 12.45}] [expr {$ynb + 0.13}] 9.0
-            hwire 9.0 [expr {$s * 12.45}] [expr {$s * 4.29}]
-            via 2 [expr {$s * 9.0}] 9.0
-            vwire [expr {$s * 9.0}] 9.0 $yd1
+            vjog [expr {$s * 12.45}] [expr {$ynb + 0.13}] $y
+            via 2 [expr {$s * 9.0}] $y
+            vwire [expr {$s * 9.0}] $y $yd1
             via 2 [expr {$s * 9.0}] $yd1
         }
 
@@ -346,51 +363,64 @@ proc draw_tia_ota {} {
             stack [expr {$s * 38.5}] $ycm
             vwire [expr {$s * 38.5}] $ycm $yd1
             via 2 [expr {$s * 38.5}] $yd1
-            via 2 [expr {$s * 22.855}] $yd1
-            vwire [expr {$s * 22.855}] $yd1 52.0
+            via 2 [expr {$s * 24.055}] $yd1
+            vwire [expr {$s * 24.055}] $yd1 52.0
         }
 
         # ------------------------------------------------------------
         # CMFB pair on its own well
         # ------------------------------------------------------------
-        place MC sky130_fd_pr__pfet_01v8_lvt 46.0 33.0 0 \
-            w 3 l 1 nf 2 m 1 viagl 100 viagr 100
-        foreach x {44.14 46.0 47.86} {
-            via 1 $x 33.75
+        # One eight-finger row: four fingers of MC1, then four of MC2,
+        # sources and well on net6.
+        place MC sky130_fd_pr__pfet_01v8_lvt 47.0 31.0 0 \
+            w 20 l 1 nf 8 m 1 viagl 100 viagr 100
+        foreach k {0 2 4 6 8} {
+            via 1 [sx 47.0 8 1 $k] 36.0
         }
-        hwire 33.75 44.14 47.86
+        via 1 41.27 36.0
+        via 1 52.73 36.0
+        hwire 36.0 41.27 52.73
+        foreach k {1 3 5 7} {
+            via 1 [sx 47.0 8 1 $k] 26.0
+        }
+        hwire 26.0 43.13 45.71
+        hwire 26.0 48.29 50.87
 
         # net6 from MTC
         vwire 16.0 47.8 52.0
         via 2 16.0 47.8
-        hwire 47.8 16.0 46.0
-        via 2 46.0 47.8
-        vwire 46.0 33.75 47.8
-        via 2 46.0 33.75
+        hwire 47.8 16.0 47.0
+        via 2 47.0 47.8
+        vwire 47.0 36.0 47.8
+        via 2 47.0 36.0
 
-        # cm and net7 drains down to the bottom row
-        stack 44.71 32.25
-        vwire 44.71 15.2 32.25
-        via 2 44.71 15.2
-        hwire 15.2 22.71 44.71
-        vjog 22.71 $ycm 15.2
-        via 1 22.71 $ycm
-        via 1 47.29 32.25
-        hwire 32.25 47.29 48.6
-        via 2 48.6 32.25
-        vwire 48.6 12.0 32.25
-        via 2 48.6 12.0
-        hwire 12.0 26.6 48.6
-
-        # net8 on MC1, vcm on MC2
-        via 1 45.355 31.18
-        hwire 31.18 43.0 45.355
-        via 2 43.0 31.18
-        vwire 43.0 31.18 46.2
+        # net8 on the top gate contacts of MC1
+        rect m1 42.005 41.205 46.835 41.435
+        stack 43.0 41.32
+        vwire 43.0 41.32 46.2
         via 2 43.0 46.2
         hwire 46.2 -19.4 43.0
-        stack 46.645 31.18
-        vwire 46.645 0.19 31.18
+
+        # vcm on the bottom gate contacts of MC2
+        rect m1 47.165 20.565 51.995 20.795
+        stack 51.2 20.68
+        vwire 51.2 18.0 20.68
+        via 2 51.2 18.0
+        hwire 18.0 46.645 51.2
+        via 2 46.645 18.0
+        vwire 46.645 0.19 18.0
+
+        # cm and net7 drains down to the bottom row
+        via 2 44.0 26.0
+        vwire 44.0 13.0 26.0
+        via 2 44.0 13.0
+        hwire 13.0 22.7 44.0
+        vjog 22.7 $ycmn 13.0
+        via 1 22.7 $ycmn
+        via 2 48.6 26.0
+        vwire 48.6 11.5 26.0
+        via 2 48.6 11.5
+        hwire 11.5 26.6 48.6
 
         # ------------------------------------------------------------
         # CMFB capacitors beside the quad
