@@ -156,8 +156,8 @@ proc draw_tia_ota {} {
         prow MPD1 sky130_fd_pr__pfet_01v8  50.5   1.0 0.15 1 {1}
         prow MI1  sky130_fd_pr__pfet_01v8  54.0   1.0 0.15 1 {0}
 
-        # MTC sits close to MT and MAL2, so the wells and the source
-        # rings are joined into one piece (all on vdd)
+        # wells and source rings of MT, MTC and MAL2 joined, because
+        # their gaps are below the nwell and metal1 spacing rules
         rect nwell -28.1 49.9 -23.1 53.74
         rect nwell  9.9  49.9  28.1 53.74
         rect nwell  9.9  49.9  10.2 60.14
