@@ -73,6 +73,15 @@ xoff test_en tinj tcode3 tcode2 tcode1 tcode0 test_off
 rq1 xdut.xcore.xfb_q1 s_r1 100 noisy=0
 rq0 xdut.xcore.xfb_q0 s_r0 100 noisy=0
 
+* The DAC's code flip-flops capture only on a rise of ref after a sleep,
+* which the operating point never sees, so their outputs are tied to
+* code 0 the same way. Left free, they came up with units steered into
+* the inputs and saturated the 1 uA range at ff_hot.
+rk3 xdut.xcore.xdac_q3 0 100 noisy=0
+rk2 xdut.xcore.xdac_q2 0 100 noisy=0
+rk1 xdut.xcore.xdac_q1 0 100 noisy=0
+rk0 xdut.xcore.xdac_q0 0 100 noisy=0
+
 * DC path for the red subtractor's summing nodes, which only capacitors
 * reach while it subtracts; far below the loop's crossover
 rdcp xdut.xsubr.xp outr_n 1e13 noisy=0
