@@ -103,8 +103,29 @@ bench/ at the corner named.
 1.17 tia_ota: output common mode 14.6 mV below vcm at ff_hot
   The servo nulls the tie current with vtie at vcm, so the strings keep
   twice this offset over Rf, about 66 nA at ff_hot (0.4 mV above vcm at
-  tt, 3.7 mV below at ss_cold). It is open; the CMFB of tia_ota, or a tie
-  to the output common mode, must change to remove it.
+  tt, 3.7 mV below at ss_cold). The gain from the CMFB's error voltage to
+  the output common mode is only about 1, so any error in the ratio of
+  its mirror currents appears almost in full, and the width trimmed for
+  zero offset at tt held at no other corner. Every CMFB mirror device is
+  now a unit in the same model bin as the device it copies, the tail
+  copies MT/2 + MAL (21 uA), and the error pair runs at the input pair's
+  current density. The imbalance bench on the drawn core reads 37.1,
+  -50.1 and 73.7 nA at tt, ss_cold and ff_hot, and 78.0 nA at 3 sigma
+  under mismatch, against 27.3, -43.0, 119.4 and about 108 nA before.
+  ff_hot and mismatch are still open. A tie of the shorted inputs to the
+  sensed output common mode during the servo, in place of vcm, would
+  remove the term altogether.
+
+1.18 tia_ota: CMFB tail in triode at ss_cold
+  With the 21 uA tail, a small error pair (W/L 3/1 to 24/3) lifted the
+  tail's drain to 1.54 V at 1.62 V, and the CM offset read -16 to -80 mV
+  in the stage's own bench. The pair now runs at the input pair's current
+  density (4 x 20/1 a side, lvt), which gave -1.3 mV.
+
+1.19 tia_ota: CM margin of 54 degrees with a larger pair on the old tail
+  A 2 x 20/2 error pair on the old 8 uA mirror only brought the ff_hot
+  offset from -14.7 to -6.2 mV and raised the CM crossover from 2.28 to
+  3.43 MHz, which left 54.4 degrees. It was not kept.
 
 2 DAC and test mirror
 =====================
@@ -387,3 +408,9 @@ drawn alone, and of the assembled core.
   resistor's taps were placed 0.4 um off its stripes, which left it open.
   The rings are spaced and joined on metal1, and a labelled extraction
   checks every tap.
+
+5.13 tia_ota: CMFB tail's ring overlapped its neighbour's
+  Drawn as five fingers, MTC's well tap and source ring overlapped MT's
+  (licon.1, licon.2, met1.2, met1.3), and moving it apart left a well
+  notch under the rail (nwell.2a, hvi.5, met1.3a). The wells of MT, MTC
+  and MAL2, and of MAL1 and M7, are now joined and the notch is filled.
