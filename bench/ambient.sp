@@ -45,6 +45,16 @@ xg1 rng1  level high=0
 xg0 rng0  level high=0
 xoff test_en tinj tcode3 tcode2 tcode1 tcode0 test_off
 
+* ------------------------------------------------------------
+* accuracy for the held DAC lines
+* ------------------------------------------------------------
+* ngspice's default gmin puts 1 pS across every junction, which drains
+* about 0.4 pA off the held P line at tt, several hundred times the kit's
+* own junction leakage. Its default reltol leaves a charge error on each
+* held line at every sleep and wake. Each moved the result by 0.5 to 1 mV
+* at code 10, so both are tightened here.
+.options gmin=1e-15 reltol=1e-4
+
 .control
 save outr_p outr_n outi_p outi_n r_sub i_sub
 tran 0.2u 4.51m 0 1u
