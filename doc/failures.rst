@@ -335,6 +335,22 @@ bench/ at the corner named.
   supported"), so with KLU set for every simulation the noise bench gave
   no figure. The noise bench sets the sparse solver in its own deck.
 
+4.17 ambient: shift that grew with the code came from the simulator
+  The ambient shift read 3.23 mV at tt and 5.04 mV at ff_hot on the drawn
+  core, and 1.93 mV on the schematic at tt, growing with the code. Unit
+  copies on the held lines showed the dark phase's DAC current about
+  0.3 nA a unit above its LED phase's. ngspice's default gmin of 1 pS
+  across every junction drained the held P line by about 0.4 pA at tt,
+  some 500 times the kit's own junction leakage (about 2 fA a junction),
+  and the default reltol left a charge error of 11 to 16 uV on the N line
+  at each sleep and wake. The servo, the hold switches' release, the N
+  link's timing and the dump showed no part in it. The ambient bench now
+  sets gmin = 1e-15 and reltol = 1e-4, and the drawn core reads 0.92,
+  1.07 and 0.65 mV at tt, ss_cold and ff_hot. A run takes about three
+  times as long (30 minutes at ss_cold on a loaded machine). The other
+  benches that hold the lines across a pair keep the default gmin, which
+  is a small error on each of them.
+
 5 Layout
 ========
 
