@@ -202,11 +202,12 @@ vss and no servo. The figures after the fix are named with their run.
      - wakeup row at every corner, worst of a normal LED and dark phase,
        the first LED phase after power-up from empty lines, and the first
        LED phase after 10 ms asleep. Still open on the drawn core: the
-       power-up case does not settle within its 60 us window at any corner
-       (wakeup figure 60 us, read from the wakeup runs of a clean-clone CI
-       run of 4d9d57c that was stopped before its end), while
-       normal phases settle in 13.2 to 16.2 us on the schematic. Listed in
-       signoff/pending.
+       power-up case settles 8.3 % below the steady output (464.4 mV
+       against 506.7 mV at tt, signoff sim at bf73998), so the figure is
+       its 60 us window, while the other wakes settle in 14.2 to 14.8 us.
+       The cause is the held unit cascode line tncu, which starts from a
+       level that a sleep never leaves and dumps its wake kick into tnc
+       while the N line samples tn. Listed in signoff/pending.
    * - 11
      - The reference devices set I_P - I_N, which reached 212 nA at
        3 sigma in the 8-sample mismatch run at tt, against 70 nA.
@@ -217,11 +218,11 @@ vss and no servo. The figures after the fix are named with their run.
        current from vtie to vcm, which then equals I_P - I_N, and trims the
        P line to null it. The interval is counted in the wake-up budget.
      - imbalance row at every corner and imbalance_mc (3 sigma of
-       8 samples at tt). On the drawn core at 4d9d57c (signoff sim) the
-       imbalance reads 27.3 nA at tt, -43.0 nA at ss_cold and 119.4 nA at
-       ff_hot, where tia_ota's output common mode sits 14.6 mV below vcm
-       and the servo trims against it. The mismatch samples read 23 to
-       69 nA, above the 3 sigma bound. Both rows are open in
+       8 samples at tt). On the drawn core at 678f1c0 (signoff sim), with
+       tia_ota's CMFB rebuilt from unit devices, the imbalance reads
+       37.1 nA at tt, -50.1 nA at ss_cold and 73.7 nA at ff_hot, and the
+       mismatch samples 78.0 nA at 3 sigma. The servo still trims against
+       tia_ota's residual output common-mode offset. Both rows are open in
        signoff/pending.
    * - 12
      - Code and range latches were transparent while ref was high. With
