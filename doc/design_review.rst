@@ -100,7 +100,7 @@ the blocks' own decks while they were designed, and are not part of CI.
      - The split is 1.5 mV at nominal Rf, the dark term is matched within
        0.05 % by identical unit capacitors, and the capacitors are 2 pF a
        side.
-     - ambient row at every corner and function_mc; 1.2 mV at tt and 2.0 mV at ff_hot, but 10.0 mV at ss_cold in the run of ce588c1. The ss_cold miss came from tia_fb's idle Cf plates floating past vdd, and hold switches brought it to 0.39 mV. On the drawn core with the reworked DAC the row reads 3.23 mV at tt and 5.04 mV at ff_hot (ambient runs of a clean-clone CI run of 4d9d57c that was stopped before its end), open in signoff/pending.
+     - ambient row at every corner and function_mc; 1.2 mV at tt and 2.0 mV at ff_hot, but 10.0 mV at ss_cold in the run of ce588c1. The ss_cold miss came from tia_fb's idle Cf plates floating past vdd, and hold switches brought it to 0.39 mV. On the drawn core with the reworked DAC the row read 3.23 mV at tt and 5.04 mV at ff_hot (ambient runs of a clean-clone CI run of 4d9d57c that was stopped before its end), most of it from ngspice's default gmin draining the held P line and from its default reltol. With gmin = 1e-15 and reltol = 1e-4 in the ambient bench it reads 0.92, 1.07 and 0.65 mV at tt, ss_cold and ff_hot (signoff sim at 4ded48d).
    * - 9
      - The LED level is held 252 us, not 190 us.
      - Minor.
