@@ -45,7 +45,7 @@ xoff test_en tinj tcode3 tcode2 tcode1 tcode0 test_off
 
 .control
 save pda pdk xdut.tia_p xdut.tia_n
-tran 0.05u 550u 0 1u
+tran 0.05u 550u 0 0.2u
 let diff = v(xdut.tia_p) - v(xdut.tia_n)
 let offset = (v(pda) + v(pdk))/2 - (v(xdut.tia_p) + v(xdut.tia_n))/2
 meas tran diff1 find diff at=528u

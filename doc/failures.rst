@@ -351,6 +351,12 @@ bench/ at the corner named.
   benches that hold the lines across a pair keep the default gmin, which
   is a small error on each of them.
 
+4.18 imbalance: 10 nA from the time step
+  With its step limit raised from 0.2 to 1 us to save time, the imbalance
+  bench read 83.3 nA at ff_hot against 73.7 nA (and 29.2 against 27.3 nA
+  at tt with 5 us), because Rf is read from a 0.2 uA step 18 us long.
+  The bench keeps its 0.2 us limit.
+
 5 Layout
 ========
 
