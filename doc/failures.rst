@@ -354,8 +354,10 @@ bench/ at the corner named.
 4.18 imbalance: 10 nA from the time step
   With its step limit raised from 0.2 to 1 us to save time, the imbalance
   bench read 83.3 nA at ff_hot against 73.7 nA (and 29.2 against 27.3 nA
-  at tt with 5 us), because Rf is read from a 0.2 uA step 18 us long.
-  The bench keeps its 0.2 us limit.
+  at tt with 5 us). Rf read the same within 0.2 %, but the inputs' offset
+  from the output common mode moved from 16.3 to 18.5 mV, so the held
+  lines came out of the sleep with a different charge, as in 4.17. The
+  bench keeps its 0.2 us limit.
 
 5 Layout
 ========
