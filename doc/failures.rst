@@ -141,8 +141,10 @@ bench/ at the corner named.
   raised to give both mirrors more headroom.
 
 2.3 idac: held lines drooped about 1 pA in simulation
-  This was ngspice's gmin of 1 pS across each junction, not leakage. Benches
-  that hold a line set gmin = 1e-15, and the real leakage is 0.06 pA.
+  This was ngspice's gmin of 1 pS across each junction, not leakage, and
+  the real leakage is 0.06 pA. The noise and ambient benches set
+  gmin = 1e-15; the other benches that hold a line still use the default
+  (see 4.17).
 
 2.4 idac: P line lost 45 pA through its hold switch while asleep
   With the P reference off, tp drifted toward vdd. The P diode is now opened
@@ -260,8 +262,9 @@ bench/ at the corner named.
 4.5 tester: Icarus stopped on time reversal
   d_cosim cuts an analog step back when the sequencer's output arrives
   sooner than its output delay, and Icarus had already run past that time.
-  The output delay is now 2 us, longer than the 1 us step limit, which the
-  outputs can afford because they change while the receiver sleeps.
+  The output delay was made 2 us, longer than the 1 us step limit, which
+  the outputs can afford because they change while the receiver sleeps.
+  With the 5 us step limit of 4.19 it is 10 us.
 
 4.6 tester: ten times slower than the cycle bench
   The host's 1 MHz clock was an analog pulse, and each of its 4,000 edges
@@ -271,16 +274,16 @@ bench/ at the corner named.
 4.7 tester: second transient after a reset crawled
   The external-current reading was a second transient after a reset, and
   with d_cosim loaded it ran at a fifth of a core for over ten minutes. Both
-  readings now come from one transient: two cycles with the external
-  current, then the sequencer is released from reset for two cycles in test
-  mode.
+  readings now come from one transient, with the external current first
+  and then the sequencer released from reset in test mode (one cycle of
+  each since 4.19).
 
 4.8 wakeup: a 12 ms run with 0.2 us steps crawled
   Pulse sources that placed breakpoints every 0.2 us while awake, meant to
   let the 10 ms of sleep run at a coarse step, made ngspice restart with a
   tiny step after each breakpoint, and the run at tt had not finished
-  after 10 minutes. The bench now uses a 1 us step limit throughout, as
-  the cycle bench does, and runs in about 6 minutes at tt.
+  after 10 minutes. The bench was given a 1 us step limit throughout, as
+  the cycle bench had, and ran in about 6 minutes at tt (5 us since 4.19).
 
 4.9 wakeup: a wake that never settled stopped the measurement
   At ss_cold the first LED phase after power-up stayed 1.4 % below the
@@ -321,7 +324,10 @@ bench/ at the corner named.
   gain below 1 at every frequency, and at ss_cold the 1 and 2 uA ranges
   crossed over near 4 kHz, which read as 47.7 degrees on the 10 uA range.
   Each operating point now comes from a 30 us transient with the receiver
-  awake (optran).
+  awake (optran). In that transient ref never rises after a sleep, so the
+  DAC's code flip-flops kept whatever state they came up in; at ff_hot
+  that was code 8, which saturated the 1 uA range. Their outputs are tied
+  to code 0 through 100 Ohm, as the range flip-flops' already were.
 
 4.15 every bench: ngspice's default solver on the extracted core
   With the default sparse solver, a stab run's operating points fell back
@@ -349,7 +355,8 @@ bench/ at the corner named.
   1.07 and 0.65 mV at tt, ss_cold and ff_hot. A run takes about three
   times as long (30 minutes at ss_cold on a loaded machine). The other
   benches that hold the lines across a pair keep the default gmin, which
-  is a small error on each of them.
+  is a small error on each of them. Note 2.3 had already found the gmin
+  drain, but only the noise bench had taken the fix.
 
 4.18 imbalance: 10 nA from the time step
   With its step limit raised from 0.2 to 1 us to save time, the imbalance
@@ -358,6 +365,16 @@ bench/ at the corner named.
   from the output common mode moved from 16.3 to 18.5 mV, so the held
   lines came out of the sleep with a different charge, as in 4.17. The
   bench keeps its 0.2 us limit.
+
+4.19 CI stopped at its 2-hour limit
+  With the core extracted, a clean-clone CI run had not finished the
+  receiver's sign-off after 7,200 s. Beside 4.14 and 4.15, the cycle and
+  tester benches now read one cycle after their warm-up pair (the tester
+  runs 2.33 ms, not 4.01 ms, and its first test-mode phase read within
+  0.012 % of its third at tt), and the cycle, split, fullscale, power,
+  wakeup, capture and tester benches use a 5 us step limit, where sleep
+  dominates. The cycle bench moved by less than 0.05 % with it. The
+  clean-clone CI run of c86b34f took 5,895 s, still far above 30 minutes.
 
 5 Layout
 ========
