@@ -230,8 +230,8 @@ vss and no servo. The figures after the fix are named with their run.
        used the wrong pair (4 at ss_cold).
      - Silent wrong results for a pair.
      - code and rng are captured by edge-triggered flip-flops on the rising
-       edge of ref, while the photodiode is still shorted. Setup and hold
-       times are given in the README's port table.
+       edge of ref, while the photodiode is still shorted. The README's
+       ports section gives the 50 ns window that the capture bench uses.
      - capture row at every corner: changes one setup time before and one
        hold time after the edge. On the drawn core at 4d9d57c
        (signoff sim) the setup and hold cases use the right pair at every

@@ -11,7 +11,8 @@ are kept after the fix so that the same slip is not made twice. Figures in
 sections 1 to 3 come from the blocks' own test decks at the time of the
 failure, which were run while each block was designed and are not kept in
 the repository. Figures in section 4 come from the receiver's benches in
-bench/ at the corner named.
+bench/ at the corner named, and those in section 6 from block runs of the
+extracted core that are not kept in the repository.
 
 1 Transimpedance stage and bias
 ===============================
@@ -455,3 +456,33 @@ drawn alone, and of the assembled core.
   (licon.1, licon.2, met1.2, met1.3), and moving it apart left a well
   notch under the rail (nwell.2a, hvi.5, met1.3a). The wells of MT, MTC
   and MAL2, and of MAL1 and M7, are now joined and the notch is filled.
+
+6 Ports and timing
+==================
+
+6.1 README: setup and hold too short for the capture flip-flops
+  The ports section gave 0.5 ns of setup and 1 ns of hold for code, tcode
+  and test_en, and 1 ns and 0 ns for rng, at every corner. Block runs of
+  the extracted idac and tia_fb, each input driven through a
+  sky130_fd_sc_hd__buf_2 and changed twice to three distinct values,
+  captured the later value at ss_cold (code, tcode and test_en, and
+  test_en at tt too), and took a range bit that rose at the edge at tt,
+  ss_cold and ff_hot. The DAC's master latches close only after ref has
+  set the led latch and passed two more minimum inverters, test_en reaches
+  the tcode select through two minimum inverters that drive sixteen mux
+  gates, and the range master's PMOS is driven by refd, the second
+  inverter after ref. The capture bench had changed code and rng 50 ns
+  from the edge, so it never tried the stated times. In the block runs
+  5 ns of setup and 10 ns of hold were enough for every DAC case, and
+  0.25 ns of hold for the range. The README now gives 50 ns on each side,
+  the times of the capture bench, which runs the top level where ref also
+  drives tia_fb and reaches the DAC later.
+
+6.2 README: the sequencer's clock and reset were not given
+  seq never sees ref. It counts wakes from its reset and injects in the
+  first and third of every four, so a tester that releases reset while
+  the receiver sleeps before a dark phase gets tinj in both dark phases,
+  and the test-mode result changes sign (the tester row would read about
+  -200 %). The tester bench releases reset just before an LED phase, so
+  it never showed this. The README now gives the clock and when reset
+  must be released.

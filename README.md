@@ -121,17 +121,19 @@ CMOS in the vdd domain.
 | test_en, tinj, tcode[3:0] | digital in | Test mode and the sequencer's outputs |
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
 
-code (or tcode while test_en is high) and rng must be stable around the
-rising edge of ref for the times below, at every corner. The host changes
-them while the receiver sleeps. The times hold a margin over the block
-runs of the capture flip-flops at tt, ss_cold and ff_hot: the DAC's code
-needed between -0.56 and 0 ns of setup and 0.42 to 0.70 ns of hold, and
-the range about 0.9 ns of setup and no hold.
+code (or tcode while test_en is high), test_en and rng must be stable from
+50 ns before to 50 ns after the rising edge of ref at tt, ss_cold and
+ff_hot. The host changes them while the receiver sleeps. These are the times
+that the capture bench uses for code and rng. Shorter times can capture the
+wrong code or range. A code or test_en change within about a nanosecond of
+the edge fails at ss_cold, and a range bit that rises at the edge is taken.
 
-| Input | Setup before ref rises | Hold after ref rises |
-|---|---|---|
-| code[3:0], tcode[3:0], test_en | 0.5 ns | 1 ns |
-| rng[1:0] | 1 ns | 0 ns |
+The test sequencer seq has its own clk and rst_n, which are not pins of
+puffin_ana. It runs from a free-running clock (1 MHz in the tester bench)
+and must leave reset while the receiver sleeps before an LED phase,
+because it counts wakes from reset and injects in the first and third of
+every four. Released before a dark phase, it injects in both dark phases
+and the test-mode result changes sign.
 
 Within each phase of 250 us the receiver wakes with pd_n, holds the
 photodiode shorted until rdy (2 to 3 us), trims the DAC's P line in the
