@@ -463,7 +463,7 @@ drawn alone, and of the assembled core.
 6.1 README: setup and hold too short for the capture flip-flops
   The ports section gave 0.5 ns of setup and 1 ns of hold for code, tcode
   and test_en, and 1 ns and 0 ns for rng, at every corner. Block runs of
-  the extracted idac and tia_fb, each input driven through a
+  the extracted idac and tia_fb of d71e02e, each input driven through a
   sky130_fd_sc_hd__buf_2 and changed twice to three distinct values,
   captured the later value at ss_cold (code, tcode and test_en, and
   test_en at tt too), and took a range bit that rose at the edge at tt,
@@ -482,7 +482,7 @@ drawn alone, and of the assembled core.
   seq never sees ref. It counts wakes from its reset and injects in the
   first and third of every four, so a tester that releases reset while
   the receiver sleeps before a dark phase gets tinj in both dark phases,
-  and the test-mode result changes sign (the tester row would read about
-  -200 %). The tester bench releases reset just before an LED phase, so
+  and the test-mode result changes sign (the tester row would then read
+  about -200 %, a case that was not simulated). The tester bench releases reset just before an LED phase, so
   it never showed this. The README now gives the clock and when reset
   must be released.

@@ -125,8 +125,10 @@ code (or tcode while test_en is high), test_en and rng must be stable from
 50 ns before to 50 ns after the rising edge of ref at tt, ss_cold and
 ff_hot. The host changes them while the receiver sleeps. These are the times
 that the capture bench uses for code and rng. Shorter times can capture the
-wrong code or range. A code or test_en change within about a nanosecond of
-the edge fails at ss_cold, and a range bit that rises at the edge is taken.
+wrong code or range. In block runs of the drawn idac and tia_fb of d71e02e,
+which are not part of the project's benches, a code or test_en change
+within about a nanosecond of the edge failed at ss_cold, and a range bit
+that rose at the edge was taken.
 
 The test sequencer seq has its own clk and rst_n, which are not pins of
 puffin_ana. It runs from a free-running clock (1 MHz in the tester bench)
